@@ -193,8 +193,13 @@ Second review
 Review of the junction areas and the single leakage group
 ---------------------------------------------------------
 
-The reviewer ran every figure below unless the row says it was reasoned. The reviewer did not
-run signoff, the R15 to R17 fit probes with areas, or the other kit corners.
+The reviewer reported the figures below from short ngspice, Magic and OpenSTA runs whose decks
+were not kept. The probe decks in ``tests/cases/probes`` reproduce the figures of F1 and F3 and
+the 125 C and 150 C figures of S1, as their table records. The 25 C ratio of S1 (5 times) holds
+at the gmin of 1e-15 that the sessions used then, and reads 8.2 times at today's 1e-16. The
+other figures are recorded as the reviewer reported them and were not run again in the project.
+The reviewer did not run signoff, the R15 to R17 fit probes with areas, or the other kit
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +238,9 @@ run signoff, the R15 to R17 fit probes with areas, or the other kit corners.
        in every session, so the remaining share is listed.
      - ``ogleak/decks/leakage.sp``, ``signoff/*.toml``; the remaining share is pending
        ``ogleak:gmin:low-temperature``. At gmin 1e-16 signoff's leakage comparison fails eight
-       tt_n40C_1v80 states of about 3e-16 A, where its own figure depends on the linear solver,
-       and those items stand on the pending list as faults of signoff
+       tt_n40C_1v80 states of 2.9e-16 A to 4.8e-16 A, where its own figure depends on the linear
+       solver. Those items stand on the pending list as faults of signoff, and the check of
+       states below the floor stands in (P3)
    * - F4
      - The S3 rule and the read-back disagree for einvp_1 (reasoned from run figures: a group of
        97.7 pW by the rule, 66.4 pW expected by the read-back).
@@ -284,3 +290,133 @@ run signoff, the R15 to R17 fit probes with areas, or the other kit corners.
      - Two tests.
      - ``tests/test_checks.py::test_group_without_the_nwell_power_fails`` and
        ``test_leftover_nwell_group_fails``
+
+Repairs of the first landing
+----------------------------
+
+These cases were found on a clone of the first landing by the run, break or input named, or by
+reading. Each fix has a test that fails without it. The breaks of P1, P2, P4, P5 and P7 were
+applied one at a time to a copy of the project, and the named test failed on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - The read-back converted the written values with the writer's own ``kit.unit_scale``, so a
+       wrong scale cancelled. With the scale of ``1mA`` changed to 1e-6, every ``pg_current`` was
+       written 1000 times too large and the read-back passed. Its bound of 5% or 1 pA was also far
+       looser than the printed digits.
+     - high
+     - The read-back reads the file with its own parser and its own unit table in
+       ``ogleak.checks``, and requires every ``leakage_power``, ``pg_current``, ``gate_leakage``
+       and ``cell_leakage_power`` to equal the session's currents within 1e-7 of the figure. A
+       second deck (every input tied high, the cell in a wrapper) compares one ``pg_current``
+       and one ``leakage_power`` figure at gmin 1e-16 within 1%.
+     - ``tests/test_checks.py::test_wrong_writer_scale_fails``,
+       ``test_just_past_the_printed_digits_fails``, ``test_kit_units_by_hand``;
+       ``tests/test_second_simulation.py``; run ``ogleak 0.1.0 run 2026-12-19T22:05:24Z``
+       (12 libraries, 549 figures each, worst 0.48 of the bound)
+   * - P2
+     - ngspice 45 reports a fallback that worked (dynamic, true or spice3 gmin stepping, source
+       stepping, the transient operating point) only as a note, and the parser matched only the
+       forms that say "failed". A session could have used a fallback and passed.
+     - high
+     - Every such note fails the session. ngspice runs under ``stdbuf -oL -eL`` with standard
+       error merged into its output, so each note stands before the mark of its point, and the
+       error names the deck and the point. No session of the full run falls back at gmin 1e-16.
+     - ``tests/test_measure.py::test_fallback_fails_naming_its_point``,
+       ``tests/test_spice.py::test_fallback_is_named_by_its_point`` (a real ngspice run with
+       ``noopiter``)
+   * - P3
+     - The eight ``tool:`` rows of tt_n40C_1v80 said that the read-back stands in, but its 1 pA
+       bound was thousands of times those currents, and their solver figure came from hd nand3_1
+       alone.
+     - medium
+     - Each row now gives its own state's figures: the written value at gmin 1e-16 and 1e-17
+       and signoff's figure with KLU and with SPARSE (the Liberty is 1.39 to 1.61 times the KLU
+       figure and 0.92 to 1.20 times the SPARSE figure). An own check solves every state below
+       1e-15 A again at gmin 1e-17 and fails unless both figures lie below the floor. The
+       reference manual says what the Liberty holds for such a state.
+     - ``tests/test_checks.py::test_floor_just_past_the_limit``,
+       ``test_floor_highest_in_either_order``, ``tests/test_flow.py::test_floor_check_takes_the_states_below_the_floor``,
+       ``test_chosen_points_run_in_ngspice``; run ``ogleak 0.1.0 run 2026-12-19T22:05:24Z``
+       (34 states below the floor, all at tt_n40C_1v80, all below it at gmin 1e-17 too)
+   * - P4
+     - The CDL reader dropped a parameter it did not know. With ``sbb=0.265`` in place of
+       ``sb=0.265`` the netlist check said equal, and the device's off current rose 2.29 times.
+     - high
+     - One reader serves the kit CDL, the kit SPICE view, the written netlist and the Magic
+       extraction, each with its own set of parameter names. Any other name is an error naming
+       the cell, device and line. ``topography``, ``area`` and ``perim`` are dropped on purpose.
+     - ``tests/test_netlist.py::test_faulty_cdl_names_cell_and_line`` (``sbb``, ``ad``, ``nf``)
+       and the tests of the other views
+   * - P5
+     - Tests that passed with the code they guard broken: the kit unit test (the ``mA`` scale),
+       the ngspice error test (its line also held "could not find"), the deck option test (a
+       settling sample always at 27 C). Tests that could not fail for their reason: the inv_1
+       hand calculation (equal drain and source areas), the 0.01 to 10 bound on every area,
+       ``assert any`` over six area swaps, the "nan current" case, and tests that asserted facts
+       of the installed kit.
+     - medium
+     - Each was made to fail without its code or removed. The hand calculation uses nand2_1,
+       whose NMOS drain and source differ. Every swap on a device whose drain and source areas
+       differ must be caught. Each refused-input case matches its own message. The kit path test
+       runs on a made-up PDK tree.
+     - ``tests/test_checks.py::test_kit_units_by_hand``,
+       ``tests/test_measure.py::test_ngspice_error_fails`` (one case per pattern),
+       ``tests/test_spice.py::test_settling_sample_is_solved_at_its_own_points``,
+       ``tests/test_junctions.py::test_nand2_1_matches_hand_calculation``,
+       ``test_all_twenty_cells_assign``, ``tests/test_areas.py``,
+       ``tests/test_liberty.py::test_bad_cell_data_raises``, ``tests/test_kit.py::test_kit_paths``
+   * - P6
+     - ``run_sta`` and ``run_yosys`` in the Liberty tests and the test that planted the ``mult``
+       fault repeated checks that signoff makes.
+     - low
+     - Removed. signoff's liberty check reads every written library, and it plants the fault
+       through ``signoff/ci-hd.toml``.
+     - signoff check ``liberty`` and ``faults``
+   * - P7
+     - A missing ``PDK_ROOT``, a garbled CDL value and a missing subcircuit ended in a traceback.
+       ``ogleak lib --temp 12.5`` ran nine sessions before refusing the temperature, and
+       ``--vdd 18`` was accepted. A damaged cache entry was run again without a word. A failed
+       session left a library under its normal name that looked complete.
+     - medium
+     - Known errors print one line and exit 2. ``ogleak lib`` checks its corner before anything
+       is simulated (1.00 V to 2.00 V in 10 mV steps, -55 C to 175 C in whole degrees). A damaged
+       cache entry is reported in the run log. A library that lacks a planned cell is written as
+       ``.lib.incomplete`` with the left-out cells in its first comments, and a file under the
+       normal name is removed.
+     - ``tests/test_cli.py``, ``tests/test_spice.py::test_cache_hit_and_corrupted_entry_rerun``,
+       ``tests/test_flow.py::test_failed_session_leaves_no_library_under_its_name``
+   * - P8
+     - The own checks lived in four modules, there were three SPICE readers and two tables of
+       power pins, ``corners.by_name``, ``kit.liberty_paths`` and ``netlist.read_kit_spice``
+       served only tests, and numpy was a dependency that no module imports.
+     - low
+     - Every own check is in ``ogleak.checks``, one reader with four views is in
+       ``ogleak.netlist``, the power pins are in ``ogleak.kit``, the dead code is removed and
+       numpy is dropped from ``pyproject.toml``.
+     - the whole test suite
+   * - P9
+     - The fault patches applied with offsets, and the second-simulation deck ran at gmin 1e-15
+       while the sessions run at 1e-16.
+     - low
+     - Both patches were made again from the current files, and the deck runs at 1e-16.
+     - ``tests/test_faults.py``; ``tests/cases/second/nand3_high.sp``
+   * - P10
+     - The README named ``tests/fixtures``, which did not exist, and said that ``make libs``
+       writes the reports. This table said that the reviewer ran every figure, with no deck of
+       those runs in the project.
+     - low
+     - The README says that ``make libs`` writes a run summary and that the committed reports
+       are written from it and from signoff's ``report.json``. ``tests/fixtures`` stays named for
+       files taken from elsewhere, and holds none yet, because the tests read the kit through
+       ``PDK_ROOT``. The probe decks of F1, F3 and S1 are committed with the figures they give,
+       and the text above says which figures were not run again.
+     - ``tests/cases/probes``

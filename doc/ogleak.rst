@@ -83,6 +83,31 @@ device, its terminals, model, ``w``, ``l``, ``m``, ``sa``, ``sb`` and ``sd``. CD
 as the instance multiplier ``m``, because ``mult`` in the kit's device subcircuits is a mismatch
 parameter. Sizes are in um under ``.option scale=1e-6``, as in the kit SPICE view.
 
+One reader serves the four views that the project reads, each with its own set of device
+parameters. A name outside that set is an error naming the cell, the device and the line,
+because a misspelt stress parameter (``sbb`` for ``sb``) would otherwise be lost silently and
+raise the off current of its device 2.29 times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - parameters
+     - values
+   * - kit CDL
+     - ``w l m mult sa sb sd``, and ``topography area perim``, which are LVS parameters that the
+       device subcircuits never read and are dropped
+     - plain numbers
+   * - kit SPICE view (hd)
+     - ``w l m``
+     - with SPICE suffixes
+   * - written netlist
+     - ``w l m mult sa sb sd ad as pd ps``
+     - plain numbers
+   * - Magic extraction
+     - ``w l m ad as pd ps``
+     - plain numbers, all but ``m`` required
+
 The CDL has no drain and source junction data, and the device subcircuits default ``ad``,
 ``as``, ``pd`` and ``ps`` to 0, which leaves BSIM4 with a fixed junction current that does not
 follow temperature. Magic therefore extracts every cell from the kit GDS, and the areas and
@@ -110,8 +135,13 @@ One ngspice session runs per kit, cell and process section, so the models are lo
 deck sets ``num_threads=1``, ``gmin=1e-16`` and ``abstol=1e-16`` and loops over supplies,
 temperatures and states inside ``.control``. Inputs and rails are ideal sources, and outputs are
 left open. gmin sits in parallel with every junction, so it is set as low as every session
-converges without a fallback (gmin stepping, source stepping or the transient op), which ngspice
-reports and the log check fails.
+converges without a fallback.
+
+ngspice reports a fallback that succeeded (dynamic, true or spice3 gmin stepping, source stepping,
+the transient operating point) only as a note on standard error, and its point then looks like
+any other. ngspice therefore runs under ``stdbuf -oL -eL`` with standard error merged into its
+output, so that each note stands just before the mark of the point that printed it. Any such
+note, and any error line, fails the session with the deck and the point named.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +149,8 @@ reports and the log check fails.
    * - check
      - bound
    * - log
-     - every point present, in order, with every source current; any ngspice error line fails
+     - every point present, in order, with every source current; any ngspice error line or
+       convergence fallback fails
    * - Kirchhoff
      - sum of source currents within 1e-3 of the largest plus 1e-15 A
    * - settling
@@ -129,7 +160,25 @@ reports and the log check fails.
 A session that fails a check leaves its cell out of the libraries and fails the run. Passing
 sessions are cached in ``build/cache`` under the hash of the deck with its includes expanded,
 the ngspice version line and a digest of every model file that the process section reaches.
+An entry that does not parse or fails its own hash is run again, and the run log says so.
 Each worker runs in its own folder under ``build/runs``.
+
+States below the floor
+----------------------
+
+Some states draw less than the numerical floor of 1e-15 A. At tt_n40C_1v80 these are 17 states
+of each kit, in inv_1, nor2_1, nand2_1, nand3_1, o21ai_1 and mux2i_1, at 2.9e-16 A to 9.5e-16 A
+of VPWR and VPB current. At that level the figure holds source currents in whole steps of 2^-57 A
+(6.9e-18 A) and the gmin current across the junctions, so it bounds the current and does not
+measure it. The same states read 2 to 34 times lower at gmin 1e-17. The Liberty holds the
+session's figure at gmin 1e-16 all the same. A zero or negative group would be replaced by
+``cell_leakage_power`` in OpenSTA, and the floor itself would be a default rather than a
+measurement. Either way such a state adds less than 2 fW per instance to a design.
+
+What can be decided is that the state lies below the floor. Every state whose VPWR and VPB
+current is below 1e-15 A at a written corner is solved again at gmin 1e-17, from
+``ogleak/decks/points.sp``, and the run fails unless both figures lie below the floor. Each
+such state is printed with both figures.
 
 Liberty
 -------
@@ -155,8 +204,14 @@ related to the primary power pin. OpenSTA also replaces a group of zero or less 
 the library and fails the run. ``cell_leakage_power`` is the mean over states of the power of all
 sources.
 
+A library from which a cell is left out (its session failed, or a state has no positive VPWR and
+VPB power) is written as ``LIBRARY.lib.incomplete``, with the left-out cells named in its first
+comments, and a file under the normal name is removed. The run fails.
+
 Own checks
 ----------
+
+Every own check lives in ``ogleak.checks``.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +227,44 @@ Own checks
      - written area and perimeter sums per port and model equal to the extraction (1e-6)
    * - read-back
      - ``ogleak check readback``
-     - every state of every cell found by its ``when``, each pg current and the VPWR group within
-       5% or 1 pA of the direct run
+     - every ``leakage_power``, ``pg_current``, ``gate_leakage`` and ``cell_leakage_power``
+       equal to the session's currents within 1e-7 of the figure
+   * - states below the floor
+     - ``ogleak run``
+     - VPWR and VPB current below 1e-15 A at gmin 1e-16 and at gmin 1e-17
 
-``ogleak run`` runs both and exits non-zero when either fails. Planted faults in
+The read-back reads the written file with its own parser and takes ``leakage_power_unit`` and
+``current_unit`` from the written header through its own unit table, never through the writer's,
+so a wrong scale in the writer cannot cancel. Both sides hold the same numbers, so any
+difference beyond the eight significant digits that the writer prints is a fault of the writer.
+
+``ogleak run`` runs every check and exits non-zero when one fails. Planted faults in
 ``tests/faults`` are run by signoff through ``signoff/ci-hd.toml``.
+
+Command line
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - does
+   * - ``ogleak run [--ci]``
+     - characterises the built cells at the signed-off corners (``--ci``: the CI sample under
+       ``build/ci``) and runs the own checks
+   * - ``ogleak write [--ci]``
+     - the same without the checks
+   * - ``ogleak check netlist|readback``
+     - one own check
+   * - ``ogleak lib --kit K --process P --vdd V --temp T``
+     - one library at a corner of your own, under ``build/user``
+
+``ogleak lib`` checks its corner before anything is simulated. The supply must lie between
+1.00 V and 2.00 V in whole steps of 10 mV, and the temperature between -55 C and 175 C in whole
+degrees, because the library's name holds the corner to that resolution. The range is a guard
+against mistyped arguments (18 for 1.8), set around the kits' own corners (1.28 V to 1.95 V,
+-40 C to 100 C). A temperature outside -40 C to 125 C is accepted and marked extrapolated.
+
+A missing ``PDK_ROOT``, a kit file that does not read, a refused argument or a failed check
+ends the command with one line on standard error naming the item and exit code 2. A failed
+run exits with 1.

@@ -1,9 +1,18 @@
+import itertools
+import math
+import re
+from collections import Counter
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from ogleak import liberty, netlist
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
 
-RELATIVE = 0.05
-ABSOLUTE_CURRENT = 1e-12
+from ogleak import kit, netlist
+from ogleak.measure import FLOOR
+
+# the writer prints eight significant digits
+PRINTED = 1e-7
 
 
 class CheckError(Exception):
@@ -21,38 +30,161 @@ class Report:
     def worst_text(self):
         return f"{self.worst:.3g} of its bound ({self.worst_item})" if self.worst_item else "none"
 
-    def compare(self, item, written, expected, absolute):
-        bound = max(RELATIVE * abs(expected), absolute)
-        share = abs(written - expected) / bound
+    def compare(self, item, written, expected, bound):
         self.compared += 1
+        difference = abs(written - expected)
+        share = difference / bound if bound > 0 else (0.0 if difference == 0 else math.inf)
         if share >= self.worst:
             self.worst, self.worst_item = share, item
         if share > 1.0:
-            self.failures.append(f"{item}: written {written:.6e}, direct run {expected:.6e}, bound {bound:.3e}")
+            self.failures.append(f"{item}: written {written:.8e}, session {expected:.8e}, bound {bound:.3e}")
+
+
+# read-back
+
+@dataclass
+class StateLeakage:
+    when: str
+    power: dict = field(default_factory=dict)
+    current: dict = field(default_factory=dict)
+    gate: dict = field(default_factory=dict)
+
+
+@dataclass
+class CellLeakage:
+    name: str
+    mean: float | None
+    states: list
+
+
+_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+_UNIT = re.compile(r"^\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([fpnumk]?)(W|A)\s*$")
+
+
+def unit_size(text, base):
+    """SI size of a Liberty unit, parsed apart from the writer's so that a wrong scale cannot cancel."""
+    match = _UNIT.match(str(text))
+    if not match or match.group(3) != base:
+        raise CheckError(f"unit {text!r} is not a unit of {base}")
+    return float(match.group(1)) * _PREFIXES[match.group(2)]
+
+
+def _plain(value):
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def _one(group, name, where):
+    return kit.single(group, name, where, CheckError)
+
+
+def _number(group, name, where):
+    value = _one(group, name, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"{where}: {name} is {value!r}, not a number")
+    return float(value)
+
+
+def _text(group, name, where):
+    value = _one(group, name, where)
+    if not isinstance(value, str) or not value:
+        raise CheckError(f"{where}: {name} is {value!r}, not a string")
+    return value
+
+
+def _name(group, where):
+    if len(group.args) != 1:
+        raise CheckError(f"{where}: {group.group_name} group needs one name")
+    return str(_plain(group.args[0]))
+
+
+def read_library(path):
+    """Leakage of every cell of a written library, powers in W and currents in A."""
+    path = Path(path)
+    try:
+        text = kit.open_text(path).read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: cannot be read ({error})") from error
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise CheckError(f"{path}: does not parse ({error})") from error
+    if library.group_name != "library":
+        raise CheckError(f"{path}: no library group")
+    watts = unit_size(_text(library, "leakage_power_unit", path.name), "W")
+    amperes = unit_size(_text(library, "current_unit", path.name), "A")
+
+    cells = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _name(cell, path.name)
+        where = f"{path.name} {cell_name}"
+        if cell_name in cells:
+            raise CheckError(f"{where}: cell is given twice")
+        mean = _number(cell, "cell_leakage_power", where) * watts if cell.get_attributes("cell_leakage_power") else None
+        records = {}
+
+        def record(when):
+            return records.setdefault(when, StateLeakage(when))
+
+        for group in cell.get_groups("leakage_power"):
+            when = _text(group, "when", f"{where} leakage_power")
+            pin = _text(group, "related_pg_pin", f"{where} leakage_power {when}")
+            power = record(when).power
+            if pin in power:
+                raise CheckError(f"{where} leakage_power {when}: {pin} is given twice")
+            power[pin] = _number(group, "value", f"{where} leakage_power {when}") * watts
+
+        for group in cell.get_groups("leakage_current"):
+            when = _text(group, "when", f"{where} leakage_current")
+            state = record(when)
+            if state.current or state.gate:
+                raise CheckError(f"{where} leakage_current {when}: given twice")
+            for pg_current in group.get_groups("pg_current"):
+                pin = _name(pg_current, f"{where} {when}")
+                if pin in state.current:
+                    raise CheckError(f"{where} {when}: pg_current {pin} is given twice")
+                state.current[pin] = _number(pg_current, "value", f"{where} {when} {pin}") * amperes
+            for gate in group.get_groups("gate_leakage"):
+                pin = _name(gate, f"{where} {when}")
+                if pin in state.gate:
+                    raise CheckError(f"{where} {when}: gate_leakage {pin} is given twice")
+                state.gate[pin] = {level: _number(gate, f"input_{level}_value", f"{where} {when} {pin}") * amperes
+                                   for level in ("low", "high")}
+        cells[cell_name] = CellLeakage(cell_name, mean, list(records.values()))
+    return cells
+
+
+def _levels(when):
+    return {literal.lstrip("!"): not literal.startswith("!") for literal in when.split("&")}
 
 
 def readback(path, cells, vdd):
-    """Reads a written library back and matches it, state by state, with the direct runs.
+    """Matches a written library, state by state, with the session currents it was written from.
 
-    cells are the liberty.CellData that went into the library; the check reads only the file
-    for the written side. Powers are in watts and currents in amperes on both sides."""
-    written = liberty.read_leakage(path)
+    cells are the liberty.CellData that went into the library, with currents in amperes.
+    Both sides hold the same numbers, so any difference beyond the printed digits is a
+    fault of the writer."""
+    written = read_library(path)
     report = Report()
     for cell in cells:
         if cell.name not in written:
             report.failures.append(f"{cell.name}: not in the library")
             continue
-        groups = written[cell.name]
         by_when = {}
-        for group in groups:
+        for group in written[cell.name].states:
             key = canonical_when(group.when)
             if key in by_when:
                 report.failures.append(f"{cell.name}: when {group.when!r} appears twice")
             by_when[key] = group
         expected_whens = {canonical_when(state.when) for state in cell.states}
-        for key in sorted(set(by_when) - expected_whens):
+        for key in sorted(set(by_when) - expected_whens, key=sorted):
             report.failures.append(f"{cell.name}: when {by_when[key].when!r} matches no state")
+        by_levels = {frozenset(_levels(state.when).items()): state for state in cell.states}
+
+        powers = []
         for state in cell.states:
+            levels = _levels(state.when)
+            powers.append(vdd * (state.currents["VPWR"] + state.currents["VPB"]
+                                 + sum(state.currents[pin] for pin in cell.inputs if levels[pin])))
             group = by_when.get(canonical_when(state.when))
             if group is None:
                 report.failures.append(f"{cell.name}: state {state.when} is missing")
@@ -61,15 +193,29 @@ def readback(path, cells, vdd):
             if set(group.power) != {"VPWR"}:
                 report.failures.append(f"{item}: leakage_power is related to {sorted(group.power)}, not VPWR alone")
             else:
-                supplied = state.currents["VPWR"] + state.currents["VPB"]
-                report.compare(f"{item} VPWR and VPB power", group.power["VPWR"], vdd * supplied,
-                               vdd * ABSOLUTE_CURRENT)
-            for pin in netlist.POWER_PINS:
+                supplied = vdd * (state.currents["VPWR"] + state.currents["VPB"])
+                report.compare(f"{item} VPWR and VPB power", group.power["VPWR"], supplied, PRINTED * abs(supplied))
+            for pin in kit.POWER_PINS:
                 if pin not in group.current:
                     report.failures.append(f"{item}: no pg_current for {pin}")
                     continue
-                report.compare(f"{item} {pin} current", group.current[pin], state.currents[pin],
-                               ABSOLUTE_CURRENT)
+                expected = state.currents[pin]
+                report.compare(f"{item} {pin} current", group.current[pin], expected, PRINTED * abs(expected))
+            for pin in cell.inputs:
+                if pin not in group.gate:
+                    report.failures.append(f"{item}: no gate_leakage for {pin}")
+                    continue
+                for level in (False, True):
+                    other = by_levels[frozenset(dict(levels, **{pin: level}).items())]
+                    expected = other.currents[pin]
+                    name = "high" if level else "low"
+                    report.compare(f"{item} {pin} input_{name}_value", group.gate[pin][name], expected,
+                                   PRINTED * abs(expected))
+        if written[cell.name].mean is None:
+            report.failures.append(f"{cell.name}: no cell_leakage_power")
+        elif powers:
+            mean = sum(powers) / len(powers)
+            report.compare(f"{cell.name} cell_leakage_power", written[cell.name].mean, mean, PRINTED * abs(mean))
     if report.compared == 0 and not report.failures:
         report.failures.append(f"{path}: nothing was compared")
     return report
@@ -81,3 +227,267 @@ def canonical_when(text):
     if not literals or any(not literal or not literal.lstrip("!").isidentifier() for literal in literals):
         raise CheckError(f"when {text!r} is not a product of pin literals")
     return frozenset(literals)
+
+
+# states below the numerical floor
+
+@dataclass
+class FloorReport:
+    judged: int = 0
+    highest: float = 0.0
+    highest_item: str = ""
+    failures: list = field(default_factory=list)
+
+
+def below_floor(figures):
+    """Judges the states whose leakage current lies below the floor at the session's gmin.
+
+    figures holds (item, current at the session's gmin, current at the lower gmin) in A.
+    Such a figure says only that the state draws less than the floor, and it says so
+    only when the same state stays below the floor with a tenth of the gmin current."""
+    report = FloorReport()
+    for item, session, lower in figures:
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (session, lower)):
+            report.failures.append(f"{item}: current {session!r} or {lower!r} is not a number")
+            continue
+        report.judged += 1
+        top = max(abs(session), abs(lower))
+        if top >= report.highest:
+            report.highest, report.highest_item = top, item
+        if top >= FLOOR:
+            report.failures.append(f"{item}: {session:.3e} A at the session's gmin and {lower:.3e} A at the "
+                                   f"lower gmin, not both below {FLOOR:.0e} A")
+    return report
+
+
+# netlist against the kit view
+
+# reduction gives up past this many labellings of symmetric internal nodes
+MAX_LABELLINGS = 40320
+
+
+def _reverse(element):
+    if element[0] == "d":
+        return element
+    if element[0] == "p":
+        return ("p", tuple(sorted((_reverse(child), count) for child, count in element[1])))
+    return ("s", tuple((_reverse(child), count) for child, count in reversed(element[1])))
+
+
+def _rename(element, names):
+    if element[0] == "d":
+        kind, model, w, l, gate, bulk = element
+        return (kind, model, w, l, names(gate), names(bulk))
+    if element[0] == "p":
+        return ("p", tuple(sorted((_rename(child, names), count) for child, count in element[1])))
+    return ("s", tuple((_rename(child, names), count) for child, count in element[1]))
+
+
+def _leaves(element):
+    if element[0] == "d":
+        yield element
+    else:
+        for child, _ in element[1]:
+            yield from _leaves(child)
+
+
+def _combine(kind, terms):
+    flat = []
+    for child, count in terms:
+        if child[0] == kind:
+            flat.extend((grandchild, inner * count) for grandchild, inner in child[1])
+        else:
+            flat.append((child, count))
+    if kind == "p":
+        merged = Counter()
+        for child, count in flat:
+            merged[child] += count
+        flat = sorted(merged.items())
+        if len(flat) == 1:
+            return flat[0]
+
+    # an m=2 stack equals two stacks with their own midpoints
+    common = math.gcd(*(count for _, count in flat))
+    return (kind, tuple((child, count // common) for child, count in flat)), common
+
+
+def _oriented(edge, start):
+    first, second, element, count = edge
+    if first == start:
+        return second, element, count
+    return first, _reverse(element), count
+
+
+def _merge_parallel(edges):
+    groups = {}
+    for edge in edges:
+        first, second = sorted(edge[:2])
+        groups.setdefault((first, second), []).append(_oriented(edge, first)[1:])
+    merged = []
+    for (first, second), terms in sorted(groups.items()):
+        element, count = terms[0] if len(terms) == 1 else _combine("p", terms)
+        merged.append((first, second, element, count))
+    return merged
+
+
+def _merge_one_series(edges, ports, controls):
+    ends = Counter()
+    for first, second, _, _ in edges:
+        ends[first] += 1
+        ends[second] += 1
+    loops = {edge[0] for edge in edges if edge[0] == edge[1]}
+    for node in sorted(ends):
+        if ends[node] != 2 or node in ports or node in controls or node in loops:
+            continue
+        pair = [edge for edge in edges if node in edge[:2]]
+        start, element_in, count_in = _oriented(pair[0], node)
+        end, element_out, count_out = _oriented(pair[1], node)
+        element, count = _combine("s", [(_reverse(element_in), count_in), (element_out, count_out)])
+        rest = [edge for edge in edges if node not in edge[:2]]
+        return rest + [(start, end, element, count)]
+    return None
+
+
+def _masked(element, ports):
+    return _rename(element, lambda node: node if node in ports else "*")
+
+
+def _signature(node, edges, ports):
+    def show(other):
+        return "@" if other == node else other if other in ports else "*"
+
+    marks = []
+    for edge in edges:
+        if node in edge[:2]:
+            other, element, count = _oriented(edge, node)
+            element = _masked(element, ports)
+            if other == node:
+                element = min(element, _reverse(element))
+            marks.append(("e", show(other), element, count))
+        for leaf in _leaves(edge[2]):
+            if node in leaf[4:]:
+                roles = tuple(role for role, net in zip("gb", leaf[4:]) if net == node)
+                marks.append(("c", roles, _masked(leaf, ports)))
+    return tuple(sorted(marks))
+
+
+def _canonical(edges, ports, internal):
+    classes = {}
+    for node in internal:
+        classes.setdefault(_signature(node, edges, ports), []).append(node)
+    groups = [classes[key] for key in sorted(classes)]
+    if math.prod(math.factorial(len(group)) for group in groups) > MAX_LABELLINGS:
+        raise CheckError(f"{len(internal)} internal nodes are too symmetric to label")
+
+    best = None
+    for orders in itertools.product(*(itertools.permutations(group) for group in groups)):
+        labels = {node: f"~{index}" for index, node in enumerate(itertools.chain(*orders))}
+
+        def names(node):
+            return labels.get(node, node)
+
+        form = []
+        for first, second, element, count in edges:
+            element = _rename(element, names)
+            form.append(min((names(first), names(second), element, count),
+                            (names(second), names(first), _reverse(element), count)))
+        form = tuple(sorted(form))
+        if best is None or form < best:
+            best = form
+    return best
+
+
+def reduce(devices, ports):
+    ports = frozenset(ports)
+    edges = [(device.drain, device.source, ("d", device.model, device.w, device.l, device.gate, device.bulk),
+              device.m) for device in devices]
+    controls = {net for device in devices for net in (device.gate, device.bulk)}
+
+    edges = _merge_parallel(edges)
+    while True:
+        merged = _merge_one_series(edges, ports, controls)
+        if merged is None:
+            break
+        edges = _merge_parallel(merged)
+
+    internal = sorted(({node for edge in edges for node in edge[:2]} | controls) - ports)
+    return _canonical(edges, ports, internal)
+
+
+def _describe(element, count=1):
+    times = f"{count}x " if count != 1 else ""
+    if element[0] == "d":
+        _, model, w, l, gate, bulk = element
+        return f"{times}{model.removeprefix('sky130_fd_pr__')} w={w!r} l={l!r} g={gate} b={bulk}"
+    inner = ", ".join(_describe(child, inner_count) for child, inner_count in element[1])
+    return f"{times}{'series' if element[0] == 's' else 'parallel'}({inner})"
+
+
+def compare_with_kit(cell, kit_spice_path, junctions=None):
+    text = netlist.spice_text(cell) if junctions is None else netlist.spice_text(cell, junctions)
+    written = netlist.read_text(text, cell.name, netlist.WRITTEN)
+    kit_view = netlist.read_file(kit_spice_path, cell.name, netlist.KIT_SPICE)
+
+    differences = []
+    if written.ports != kit_view.ports:
+        differences.append(f"ports: written {' '.join(written.ports)}, kit {' '.join(kit_view.ports)}")
+
+    def sizes(devices):
+        totals = Counter()
+        for device in devices:
+            totals[device.model.removeprefix("sky130_fd_pr__"), device.w, device.l] += device.m
+        return totals
+
+    written_sizes, kit_sizes = sizes(written.devices), sizes(kit_view.devices)
+    for key in sorted(set(written_sizes) | set(kit_sizes)):
+        if written_sizes[key] != kit_sizes[key]:
+            model, w, l = key
+            differences.append(f"{model} w={w!r} l={l!r}: written {written_sizes[key]} devices, "
+                               f"kit {kit_sizes[key]}")
+
+    try:
+        written_form = Counter(reduce(written.devices, written.ports))
+        kit_form = Counter(reduce(kit_view.devices, kit_view.ports))
+    except CheckError as error:
+        raise CheckError(f"{cell.name}: {error}") from None
+    for label, extra in (("written", written_form - kit_form), ("kit", kit_form - written_form)):
+        for first, second, element, count in sorted(extra.elements()):
+            differences.append(f"only in {label}: {first} to {second}: {_describe(element, count)}")
+    return differences
+
+
+# junction areas against the layout
+
+def _totals(devices, ports):
+    totals = {}
+    for device in devices:
+        for net, area, perimeter in ((device.drain, device.ad, device.pd), (device.source, device.as_, device.ps)):
+            key = (device.model, net if net in ports else "internal")
+            area_sum, perimeter_sum = totals.get(key, (0.0, 0.0))
+            totals[key] = (area_sum + device.m * area, perimeter_sum + device.m * perimeter)
+    return totals
+
+
+def area_differences(written_text, extracted_devices, cell):
+    """Junction totals of a written netlist against the layout extraction.
+
+    Areas and perimeters are summed per port and over the internal nets, for each model,
+    because the layout may split an internal net that the CDL holds once."""
+    devices = netlist.read_text(written_text, cell.name, netlist.WRITTEN).devices
+    for device in devices:
+        missing = [key for key in ("ad", "as_", "pd", "ps") if getattr(device, key) is None]
+        if missing:
+            raise CheckError(f"{cell.name}: written netlist:{device.line}: {device.name} lacks a junction value "
+                             f"({' '.join(key.rstrip('_') for key in missing)})")
+
+    ports = set(cell.ports)
+    written = _totals(devices, ports)
+    layout = _totals(extracted_devices, ports)
+    differences = []
+    for key in sorted(set(written) | set(layout)):
+        mine, theirs = written.get(key, (0.0, 0.0)), layout.get(key, (0.0, 0.0))
+        for label, first, second in (("area", mine[0], theirs[0]), ("perimeter", mine[1], theirs[1])):
+            if abs(first - second) > 1e-6 * max(abs(first), abs(second), 1.0):
+                model, net = key
+                differences.append(f"{model} {net} junction {label}: written {first:.6g}, layout {second:.6g}")
+    return differences

@@ -5,7 +5,11 @@ import shlex
 import sys
 from pathlib import Path
 
-from ogleak import __version__, corners, flow, kit, spice
+from ogleak import __version__, checks, corners, flow, junctions, kit, liberty, logic, measure, netlist, spice
+
+ERRORS = (kit.KitError, corners.CornerError, netlist.NetlistError, junctions.JunctionError, spice.SpiceError,
+          spice.CacheError, measure.MeasureError, liberty.LibertyError, checks.CheckError, logic.LogicError,
+          OSError)
 
 
 def provenance(arguments):
@@ -20,6 +24,9 @@ def provenance(arguments):
 def plan_from(arguments):
     build = Path("build/ci") if arguments.ci else Path("build")
     cells = tuple(arguments.cell) if arguments.cell else (flow.CI_CELLS if arguments.ci else flow.BUILT_CELLS)
+    unknown = [cell for cell in cells if cell not in flow.BUILT_CELLS]
+    if unknown:
+        raise corners.CornerError(f"cell {unknown[0]} is not one of the built cells ({' '.join(flow.BUILT_CELLS)})")
     chosen = corners.CI if arguments.ci else corners.SIGNED_OFF
     return flow.Plan(build=build, kits=tuple(arguments.kit or kit.KITS), cells=cells, corners=chosen,
                      workers=arguments.workers)
@@ -67,7 +74,7 @@ def command_check(arguments):
 
 
 def command_lib(arguments):
-    corner = corners.Corner(arguments.process, arguments.vdd, arguments.temp)
+    corner = corners.user_corner(arguments.process, arguments.vdd, arguments.temp)
     plan = flow.Plan(build=Path(arguments.out), kits=(arguments.kit,), cells=flow.BUILT_CELLS,
                      corners=(corner,), workers=arguments.workers)
     details = provenance(arguments)
@@ -104,13 +111,19 @@ def main(argv=None):
     lib.add_argument("--workers", type=int, default=os.cpu_count() or 1)
 
     arguments = parser.parse_args(argv)
-    if arguments.command == "run":
-        return command_run(arguments)
-    if arguments.command == "write":
-        return command_run(arguments, check=False)
-    if arguments.command == "check":
-        return command_check(arguments)
-    return command_lib(arguments)
+    if getattr(arguments, "workers", 1) < 1:
+        parser.error("--workers must be at least 1")
+    try:
+        if arguments.command == "run":
+            return command_run(arguments)
+        if arguments.command == "write":
+            return command_run(arguments, check=False)
+        if arguments.command == "check":
+            return command_check(arguments)
+        return command_lib(arguments)
+    except ERRORS as error:
+        print(f"ogleak: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

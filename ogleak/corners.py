@@ -39,8 +39,27 @@ CI = (Corner("tt", 1.80, 25), Corner("ff", 1.95, 125))
 PROCESSES = ("tt", "ss", "ff")
 
 
-def by_name(name):
-    for corner in SIGNED_OFF:
-        if corner.name == name:
-            return corner
-    raise KeyError(f"no signed-off corner named {name}")
+# a guard against mistyped arguments (18 for 1.8), set around the kits' own corners
+SUPPLY_RANGE = (1.00, 2.00)
+TEMPERATURE_RANGE = (-55.0, 175.0)
+
+
+class CornerError(ValueError):
+    pass
+
+
+def user_corner(process, vdd, temp):
+    """A corner from the command line, refused before anything is simulated."""
+    if process not in PROCESSES:
+        raise CornerError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    low, high = SUPPLY_RANGE
+    if not low <= vdd <= high:
+        raise CornerError(f"supply {vdd:g} V lies outside {low:.2f} V to {high:.2f} V")
+    if abs(vdd * 100 - round(vdd * 100)) > 1e-6:
+        raise CornerError(f"supply {vdd:g} V is not a whole number of 10 mV, which the corner name needs")
+    low, high = TEMPERATURE_RANGE
+    if not low <= temp <= high:
+        raise CornerError(f"temperature {temp:g} C lies outside {low:g} C to {high:g} C")
+    if abs(temp - round(temp)) > 1e-9:
+        raise CornerError(f"temperature {temp:g} C is not a whole degree, which the corner name needs")
+    return Corner(process, round(vdd, 2), float(round(temp)))

@@ -4,7 +4,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ogleak import checks, corners, junctions, kit, liberty, logic, netlist, spice
+from ogleak import checks, corners, junctions, kit, liberty, logic, measure, netlist, spice
 
 ALL_CELLS = ("nand3_1", "nor3_1", "a21oi_2", "o21ai_1", "mux2i_1", "einvp_1",
              "inv_1", "buf_1", "nand2_1", "nor2_1")
@@ -74,7 +74,7 @@ def write_netlists(cells, folder, extracted):
         for short, cell in chosen.items():
             path = write_netlist(cell, junctions.assign(cell, layout[cell.name]), folder)
             paths[kit_name, short] = path
-            for line in junctions.area_differences(path.read_text(), layout[cell.name], cell):
+            for line in checks.area_differences(path.read_text(), layout[cell.name], cell):
                 failures.append(f"areas {kit_name} {short}: {line}")
     return paths, failures
 
@@ -84,11 +84,20 @@ def netlist_check(folder, extracted):
     failures = []
     spice_path = kit.spice_path("hd")
     folder.mkdir(parents=True, exist_ok=True)
-    cells = [netlist.read_cdl(kit.cdl_path("hd"), kit.full_name("hd", short)) for short in ALL_CELLS]
-    table = junctions.junctions("hd", cells, extracted)
-    for short, cell in zip(ALL_CELLS, cells):
+    cells = {}
+    for short in ALL_CELLS:
+        try:
+            cells[short] = netlist.read_cdl(kit.cdl_path("hd"), kit.full_name("hd", short))
+        except netlist.NetlistError as error:
+            failures.append(f"netlist {short}: {error}")
+            say(f"netlist hd {short}: FAIL, {error}")
+    table = junctions.junctions("hd", list(cells.values()), extracted)
+    for short, cell in cells.items():
         write_netlist(cell, table[cell.name], folder)
-        differences = netlist.compare_with_kit(cell, spice_path, table[cell.name])
+        try:
+            differences = checks.compare_with_kit(cell, spice_path, table[cell.name])
+        except (netlist.NetlistError, checks.CheckError) as error:
+            differences = [str(error)]
         for line in differences:
             failures.append(f"netlist {short}: {line}")
         say(f"netlist hd {short}: {'differs' if differences else 'equal'} to the kit SPICE view")
@@ -117,17 +126,20 @@ def _start_worker(queue):
     _worker_folder = queue.get()
 
 
-def _run(job, cache_folder):
-    kit_name, short, session = job
+def _run(session, cache_folder):
     started = time.monotonic()
     try:
-        points, ran = spice.simulate(session, spice.Cache(cache_folder), _worker_folder)
+        points, ran, notes = spice.simulate(session, spice.Cache(cache_folder), _worker_folder)
     except Exception as error:
-        return kit_name, short, session.process, None, False, f"{type(error).__name__}: {error}", 0.0
-    return kit_name, short, session.process, points, ran, None, time.monotonic() - started
+        return None, False, [], f"{type(error).__name__}: {error}", 0.0
+    return points, ran, notes, None, time.monotonic() - started
 
 
-def simulate(plan, jobs, outcome):
+def run_sessions(plan, jobs, outcome, label="session"):
+    """Runs (key, session) jobs on the worker pool and returns the points of those that passed."""
+    results = {}
+    if not jobs:
+        return results
     cache_folder = Path("build/cache")
     runs = Path("build/runs")
     workers = max(1, min(plan.workers, len(jobs)))
@@ -137,18 +149,59 @@ def simulate(plan, jobs, outcome):
         queue.put(str(runs / f"w{number}"))
     with ProcessPoolExecutor(workers, mp_context=context, initializer=_start_worker,
                              initargs=(queue,)) as pool:
-        futures = [pool.submit(_run, job, cache_folder) for job in jobs]
-        for done, future in enumerate(futures, 1):
-            kit_name, short, process, points, ran, error, seconds = future.result()
+        futures = [pool.submit(_run, session, cache_folder) for _, session in jobs]
+        for done, ((key, session), future) in enumerate(zip(jobs, futures), 1):
+            points, ran, notes, error, seconds = future.result()
+            name = " ".join(str(part) for part in key)
             outcome.sessions += 1
+            for note in notes:
+                say(f"[{done}/{len(jobs)}] {label} {name}: {note}")
             if error:
-                outcome.failures.append(f"session {kit_name} {short} {process}: {error}")
-                say(f"[{done}/{len(jobs)}] {kit_name} {short} {process}: failed, {error}")
+                outcome.failures.append(f"{label} {name}: {error}")
+                say(f"[{done}/{len(jobs)}] {label} {name}: failed, {error}")
                 continue
             outcome.model_loads += ran
-            outcome.results[kit_name, short, process] = points
+            results[key] = points
             source = f"ngspice {seconds:.1f} s" if ran else "cache"
-            say(f"[{done}/{len(jobs)}] {kit_name} {short} {process}: {len(points)} points from {source}")
+            say(f"[{done}/{len(jobs)}] {label} {name}: {len(points)} points from {source}")
+    return results
+
+
+def simulate(plan, jobs, outcome):
+    outcome.results.update(run_sessions(plan, [((kit_name, short, session.process), session)
+                                               for kit_name, short, session in jobs], outcome))
+
+
+def floor_check(plan, cells, paths, outcome):
+    """States below the floor, solved again at a tenth of the session's gmin."""
+    chosen = {}
+    for (kit_name, short, process), points in outcome.results.items():
+        wanted = {(round(corner.vdd, 6), round(corner.temp, 6)) for corner in plan.corners
+                  if corner.process == process}
+        for point in points:
+            supplied = point.delivered("vvpwr") + point.delivered("vvpb")
+            if point.key[:2] in wanted and abs(supplied) < measure.FLOOR:
+                chosen.setdefault((kit_name, short, process), []).append((point.vdd, point.temp, point.state))
+    jobs = [(key, spice.PointSession(cells[key[:2]], key[2], tuple(points), paths[key[:2]]))
+            for key, points in sorted(chosen.items())]
+    lower = run_sessions(plan, jobs, outcome, label="floor")
+
+    figures = []
+    for (kit_name, short, process), points in lower.items():
+        first = {point.key: point for point in outcome.results[kit_name, short, process]}
+        names = {state.index: state.when for state in logic.states(cells[kit_name, short])}
+        for point in points:
+            session = first[point.key]
+            figures.append((f"{kit_name} {short} {point.vdd:g} V {point.temp:g} C {names[point.state]}",
+                            session.delivered("vvpwr") + session.delivered("vvpb"),
+                            point.delivered("vvpwr") + point.delivered("vvpb")))
+    report = checks.below_floor(figures)
+    for item, session, lower_current in figures:
+        say(f"floor {item}: VPWR and VPB {session:.3e} A at gmin {spice.SESSION_GMIN:g}, "
+            f"{lower_current:.3e} A at gmin {spice.FLOOR_GMIN:g}")
+    outcome.failures += [f"floor {line}" for line in report.failures]
+    say(f"floor check: {report.judged} states below {measure.FLOOR:g} A, "
+        f"{'pass' if not report.failures else 'FAIL'}")
 
 
 def cell_data(kit_name, cell, corner, points):
@@ -159,12 +212,15 @@ def cell_data(kit_name, cell, corner, points):
         point = by_key.get((round(corner.vdd, 6), round(corner.temp, 6), state.index))
         if point is None:
             raise KeyError(f"{cell.name} has no point at {corner.name} state {state.when}")
-        currents = {pin: point.delivered(spice.source_name(pin)) for pin in netlist.POWER_PINS}
+        currents = {pin: point.delivered(spice.source_name(pin)) for pin in kit.POWER_PINS}
         currents.update({pin: point.delivered(spice.source_name(pin)) for pin in cell.inputs})
         states.append(liberty.StateData(state.when, currents))
     return liberty.CellData(name=cell.name, area=kit.cell_area(kit_name, cell.name),
                             inputs=list(cell.inputs), outputs=list(cell.outputs),
                             functions=functions, three_state=three_state, states=states)
+
+
+INCOMPLETE = ".incomplete"
 
 
 def library_path(plan, kit_name, corner):
@@ -175,24 +231,36 @@ def write_libraries(plan, cells, outcome, provenance):
     for kit_name in plan.kits:
         header = kit.read_header(kit_name)
         for corner in plan.corners:
-            data = []
+            data, left_out = [], []
             for short in plan.cells:
                 points = outcome.results.get((kit_name, short, corner.process))
                 if points is None:
-                    say(f"{kit_name} {corner.name} {short}: left out, its session failed")
+                    left_out.append((short, "its session failed"))
                     continue
                 data.append(cell_data(kit_name, cells[kit_name, short], corner, points))
                 drawn = [state.when for state in data[-1].states
                          if not state.currents["VPWR"] + state.currents["VPB"] > 0]
                 if drawn:
                     data.pop()
-                    outcome.failures.append(f"{kit_name} {corner.name} {short}: left out, VPWR and VPB "
-                                            f"deliver no positive power in {', '.join(drawn)}")
-                    say(outcome.failures[-1])
+                    left_out.append((short, f"VPWR and VPB deliver no positive power in {', '.join(drawn)}"))
                     continue
                 say(f"{kit_name} {corner.name} {short}: {len(data[-1].states)} states")
+
+            # a library that lacks a planned cell never takes the normal name, and an older
+            # complete one is removed so that it cannot pass for this run's result
             path = library_path(plan, kit_name, corner)
             path.parent.mkdir(parents=True, exist_ok=True)
+            partial = path.with_name(path.name + INCOMPLETE)
+            if left_out:
+                for short, reason in left_out:
+                    outcome.failures.append(f"{kit_name} {corner.name} {short}: left out, {reason}")
+                    say(outcome.failures[-1])
+                path.unlink(missing_ok=True)
+                path = partial
+                provenance = dict(provenance, incomplete="left out " + "; ".join(
+                    f"{short} ({reason})" for short, reason in left_out))
+            else:
+                partial.unlink(missing_ok=True)
             liberty.write_library(path, kit_name, corner, header, data, provenance)
             outcome.libraries.append((kit_name, corner, path, data))
             say(f"{kit_name} {corner.name}: wrote {path}")
@@ -201,7 +269,12 @@ def write_libraries(plan, cells, outcome, provenance):
 def readback(plan, libraries):
     failures = []
     for kit_name, corner, path, data in libraries:
-        report = checks.readback(path, data, corner.vdd)
+        try:
+            report = checks.readback(path, data, corner.vdd)
+        except checks.CheckError as error:
+            failures.append(f"read-back {path.name}: {error}")
+            say(f"read-back {kit_name} {corner.name}: FAIL, {error}")
+            continue
         failures += [f"read-back {path.name}: {line}" for line in report.failures]
         say(f"read-back {kit_name} {corner.name}: {report.compared} figures, worst "
             f"{report.worst_text}, {'pass' if not report.failures else 'FAIL'}")
@@ -217,6 +290,8 @@ def characterise(plan, provenance, check=True):
     paths, failures = write_netlists(cells, plan.netlists, plan.extracted)
     outcome.failures += failures
     simulate(plan, sessions(plan, cells, paths), outcome)
+    if check:
+        floor_check(plan, cells, paths, outcome)
     write_libraries(plan, cells, outcome, provenance)
     if check:
         outcome.failures += readback(plan, outcome.libraries)

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogleak import kit
+from ogleak import kit, netlist
 
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 PARAMETERS = ("w", "l", "m", "ad", "as", "pd", "ps")
@@ -20,8 +20,6 @@ MAX_MATCHINGS = 10000
 
 # Magic runs without a console, so a stalled session is stopped after this many seconds
 MAGIC_TIMEOUT = 600
-
-_NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
 
 _HEADER = """\
 gds read {{{gds}}}
@@ -60,121 +58,17 @@ class Junction:
     ps: float
 
 
-@dataclass(frozen=True)
-class ExtractedDevice:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    model: str
-    w: float
-    l: float
-    m: int
-    ad: float
-    as_: float
-    pd: float
-    ps: float
-    line: int
-
-
 # extracted netlist
 
-def _value(text):
-    if not _NUMBER.match(text):
-        return None
-    value = float(text)
-    return value if math.isfinite(value) else None
-
-
-def _statements(lines):
-    # a continuation with nothing to join stays a statement of its own, so the reader rejects it
-    statements = []
-    for number, raw in enumerate(lines, start=1):
-        text = raw.strip()
-        if text.startswith("+") and statements and statements[-1][1] is not None:
-            statements[-1] = (statements[-1][0], statements[-1][1] + " " + text[1:].strip())
-        elif not text or text.startswith("*"):
-            statements.append((number, None))
-        else:
-            statements.append((number, text))
-    return [(number, text) for number, text in statements if text is not None]
-
-
-def _extracted_device(where, text, number):
-    words = re.sub(r"\s*=\s*", "=", text).split()
-    positional = [word for word in words if "=" not in word]
-    if words[:len(positional)] != positional:
-        raise JunctionError(f"{where}: {words[0]} has a node after its parameters")
-    if len(positional) != 6:
-        raise JunctionError(f"{where}: {words[0]} has {len(positional) - 2} nodes, expected 4")
-    name, drain, gate, source, bulk, model = positional
-    if model not in MODELS:
-        raise JunctionError(f"{where}: {name} uses unknown model {model}")
-
-    values = {}
-    for word in words[len(positional):]:
-        key, value = word.split("=", 1)
-        key = key.lower()
-        if key not in PARAMETERS:
-            raise JunctionError(f"{where}: {name} has unknown parameter {key}")
-        if key in values:
-            raise JunctionError(f"{where}: {name} gives {key} twice")
-        parsed = _value(value)
-        if parsed is None or parsed <= 0:
-            raise JunctionError(f"{where}: {name} has {key}={value}, which is not a positive number")
-        values[key] = parsed
-    missing = [key for key in PARAMETERS if key not in values and key != "m"]
-    if missing:
-        raise JunctionError(f"{where}: {name} has no {' '.join(missing)}")
-    multiplier = values.get("m", 1.0)
-    if multiplier != int(multiplier):
-        raise JunctionError(f"{where}: {name} has m={multiplier!r}, which is not a whole number")
-    return ExtractedDevice(name, drain, gate, source, bulk, model, values["w"], values["l"], int(multiplier),
-                           values["ad"], values["as"], values["pd"], values["ps"], number)
+EXTRACTED = netlist.View("X", {model: model for model in MODELS}, frozenset(PARAMETERS),
+                         required=("w", "l", "ad", "as", "pd", "ps"), strict=True)
 
 
 def read_extracted(path, cell_name):
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise JunctionError(f"{cell_name}: {path} cannot be read ({error.strerror})") from None
-
-    devices = None
-    current = None
-    for number, text in _statements(lines):
-        where = f"{cell_name}: {path}:{number}"
-        words = text.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise JunctionError(f"{where}: subcircuit opened before the .ends of {current}")
-            current = words[1] if len(words) > 1 else "?"
-            if current == cell_name:
-                if devices is not None:
-                    raise JunctionError(f"{where}: {cell_name} is defined twice")
-                devices = []
-        elif keyword == ".ends":
-            if current is None:
-                raise JunctionError(f"{where}: .ends without .subckt")
-            current = None
-        elif current is None:
-            if keyword != ".end":
-                raise JunctionError(f"{where}: {words[0]} stands outside a subcircuit")
-        elif current != cell_name:
-            continue
-        elif text[0] in "Xx":
-            devices.append(_extracted_device(where, text, number))
-        else:
-            raise JunctionError(f"{where}: {words[0]} is not a transistor")
-    if current is not None:
-        raise JunctionError(f"{cell_name}: {path}: no .ends for {current}")
-    if devices is None:
-        raise JunctionError(f"{cell_name}: subcircuit not found in {path}")
-    if not devices:
-        raise JunctionError(f"{cell_name}: {path} holds no transistors")
-    return devices
+        return list(netlist.read_file(path, cell_name, EXTRACTED).devices)
+    except netlist.NetlistError as error:
+        raise JunctionError(str(error)) from None
 
 
 # Magic
@@ -422,51 +316,3 @@ def assign(cell, extracted_devices):
 def junctions(kit_name, cells, folder):
     extracted = extract(kit_name, [cell.name for cell in cells], folder)
     return {cell.name: assign(cell, extracted[cell.name]) for cell in cells}
-
-
-def _totals(devices, ports):
-    """Area and perimeter summed per port, and over all internal nets, per model."""
-    totals = {}
-    for device in devices:
-        for net, area, perimeter in ((device.drain, device.ad, device.pd), (device.source, device.as_, device.ps)):
-            key = (device.model, net if net in ports else "internal")
-            area_sum, perimeter_sum = totals.get(key, (0.0, 0.0))
-            totals[key] = (area_sum + device.m * area, perimeter_sum + device.m * perimeter)
-    return totals
-
-
-def _written_devices(text, cell_name):
-    devices = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line[:1] in "Xx":
-            continue
-        words = line.split()
-        parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        try:
-            values = {name: float(parameters[name]) for name in ("ad", "as", "pd", "ps", "m")}
-        except (KeyError, ValueError):
-            raise JunctionError(f"{cell_name}: written netlist line {number} lacks a junction value: {line.strip()}")
-        devices.append(ExtractedDevice(words[0], words[1], words[2], words[3], words[4], words[5],
-                                       float(parameters.get("w", "nan")), float(parameters.get("l", "nan")),
-                                       values["m"], values["ad"], values["as"], values["pd"], values["ps"], number))
-    if not devices:
-        raise JunctionError(f"{cell_name}: written netlist holds no device")
-    return devices
-
-
-def area_differences(written_text, extracted_devices, cell):
-    """Junction totals of a written netlist against the layout extraction.
-
-    Areas and perimeters are summed per port and over the internal nets, for each model,
-    because the layout may split an internal net that the CDL holds once."""
-    ports = set(cell.ports)
-    written = _totals(_written_devices(written_text, cell.name), ports)
-    layout = _totals(extracted_devices, ports)
-    differences = []
-    for key in sorted(set(written) | set(layout)):
-        mine, theirs = written.get(key, (0.0, 0.0)), layout.get(key, (0.0, 0.0))
-        for label, first, second in (("area", mine[0], theirs[0]), ("perimeter", mine[1], theirs[1])):
-            if abs(first - second) > 1e-6 * max(abs(first), abs(second), 1.0):
-                model, net = key
-                differences.append(f"{model} {net} junction {label}: written {first:.6g}, layout {second:.6g}")
-    return differences

@@ -108,14 +108,6 @@ def lef_paths(kit):
     return [_kit_file(relative) for relative in _check_kit(kit)["lef"]]
 
 
-def liberty_paths(kit):
-    folder, pattern = _check_kit(kit)["liberty"]
-    paths = sorted((pdk_root() / folder).glob(pattern))
-    if not paths:
-        raise KitError(f"no {pattern} files in {folder} under PDK_ROOT ({pdk_root()})")
-    return paths
-
-
 def shipped_liberty(kit, corner_name):
     folder, pattern = _check_kit(kit)["liberty"]
     suffix = pattern.lstrip("*")

@@ -1,10 +1,9 @@
 import math
 import os
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from . import __version__, corners, kit
@@ -29,14 +28,6 @@ class CellData:
     functions: dict[str, str]
     three_state: dict[str, str]
     states: list[StateData]
-
-
-@dataclass
-class StateLeakage:
-    when: str
-    power: dict[str, float] = field(default_factory=dict)
-    current: dict[str, float] = field(default_factory=dict)
-    gate: dict[str, dict[str, float]] = field(default_factory=dict)
 
 
 def number(value):
@@ -281,90 +272,3 @@ def write_library(path, kit_name, corner, header, cells, provenance):
     os.chmod(temporary, 0o644)
     os.replace(temporary, path)
     return path
-
-
-# read-back
-
-def _value(group, name, where):
-    value = kit.single(group, name, where, LibertyError)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise LibertyError(f"{where}: {name} is {value!r}, not a number")
-    return float(value)
-
-
-def _text(group, name, where):
-    value = kit.single(group, name, where, LibertyError)
-    if not isinstance(value, str) or not value:
-        raise LibertyError(f"{where}: {name} is {value!r}, not a string")
-    return value
-
-
-def _name(group, where):
-    if len(group.args) != 1:
-        raise LibertyError(f"{where}: {group.group_name} group needs one name")
-    value = group.args[0]
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
-def _unit(library, name, base, where):
-    try:
-        return kit.unit_scale(_text(library, name, where), base)
-    except kit.KitError as error:
-        raise LibertyError(f"{where}: {name} {error}") from error
-
-
-def read_leakage(path):
-    """Leakage of every cell by state, power in W per pg pin and currents in A."""
-    path = Path(path)
-    try:
-        with kit.open_text(path) as stream:
-            text = stream.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{path}: cannot be read ({error})") from error
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise LibertyError(f"{path}: does not parse ({error})") from error
-    if library.group_name != "library":
-        raise LibertyError(f"{path}: no library group")
-    watts = _unit(library, "leakage_power_unit", "W", path.name)
-    amperes = _unit(library, "current_unit", "A", path.name)
-
-    result = {}
-    for cell in library.get_groups("cell"):
-        cell_name = _name(cell, path.name)
-        records = {}
-
-        def record(when):
-            return records.setdefault(when, StateLeakage(when))
-
-        for group in cell.get_groups("leakage_power"):
-            where = f"{path.name} {cell_name} leakage_power"
-            when = _text(group, "when", where)
-            pin = _text(group, "related_pg_pin", f"{where} {when}")
-            power = record(when).power
-            if pin in power:
-                raise LibertyError(f"{where} {when}: {pin} is given twice")
-            power[pin] = _value(group, "value", f"{where} {when}") * watts
-
-        for group in cell.get_groups("leakage_current"):
-            where = f"{path.name} {cell_name} leakage_current"
-            when = _text(group, "when", where)
-            state = record(when)
-            if state.current or state.gate:
-                raise LibertyError(f"{where} {when}: given twice")
-            for pg_current in group.get_groups("pg_current"):
-                pin = _name(pg_current, f"{where} {when}")
-                if pin in state.current:
-                    raise LibertyError(f"{where} {when}: pg_current {pin} is given twice")
-                state.current[pin] = _value(pg_current, "value", f"{where} {when} {pin}") * amperes
-            for gate in group.get_groups("gate_leakage"):
-                pin = _name(gate, f"{where} {when}")
-                if pin in state.gate:
-                    raise LibertyError(f"{where} {when}: gate_leakage {pin} is given twice")
-                state.gate[pin] = {
-                    level: _value(gate, f"input_{level}_value", f"{where} {when} {pin}") * amperes
-                    for level in ("low", "high")
-                }
-        result[cell_name] = list(records.values())
-    return result

@@ -7,8 +7,10 @@ SETTLE_RELATIVE = 1e-3
 
 POINT = re.compile(r"^ogleak (point|settle) (\S+) (\S+) (\d+)\s*$")
 VALUE = re.compile(r"^(\S+)#branch = (\S+)\s*$")
-FAILURE = re.compile(r"error|singular matrix|timestep too small|no convergence|could not find|"
-                     r"gmin stepping failed|source stepping failed|aborted", re.I)
+FAILURE = re.compile(r"error|singular matrix|timestep too small|no convergence|could not find|aborted", re.I)
+
+# ngspice reports a fallback that worked only as a note, and its point would look settled
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 
 class MeasureError(Exception):
@@ -31,16 +33,27 @@ class Point:
         return -self.branch[source]
 
 
+def _point_after(lines, number):
+    for line in lines[number:]:
+        match = POINT.match(line)
+        if match:
+            kind, vdd, temp, state = match.groups()
+            return f"{'settling point' if kind == 'settle' else 'point'} {vdd} V {temp} C state {state}"
+    return "the end of the session"
+
+
 def parse_session(text, sources, expected, settle):
     """Reads the points of one session log, in the order the deck printed them.
 
-    expected lists (vdd, temp, state) of the main loop; settle lists the indices of
-    expected that the deck solves again at the tighter abstol.
+    The log must hold ngspice's standard error merged into its output, line by line, so
+    that a note stands before the mark of the operating point that printed it. expected
+    lists (vdd, temp, state) of the main loop; settle lists the indices of expected that
+    the deck solves again at the tighter abstol.
     """
     lines = text.splitlines()
     for number, line in enumerate(lines, 1):
-        if FAILURE.search(line):
-            raise MeasureError(f"ngspice line {number}: {line.strip()}")
+        if FAILURE.search(line) or FALLBACK.search(line):
+            raise MeasureError(f"ngspice line {number}, before {_point_after(lines, number)}: {line.strip()}")
     points, repeats = [], []
     done = False
     number = 0

@@ -9,10 +9,11 @@ from functools import lru_cache
 from pathlib import Path
 
 from ogleak import kit, logic, measure
-from ogleak.netlist import POWER_PINS
 
 DECKS = Path(__file__).parent / "decks"
 SETTLE_POINTS = 6
+SESSION_GMIN = 1e-16
+FLOOR_GMIN = 1e-17
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.I)
 LIBRARY = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)', re.I)
 SECTION = re.compile(r"^\s*\.(lib|endl)\s+(\S+)\s*$", re.I)
@@ -26,21 +27,23 @@ def source_name(pin):
     return "v" + pin.lower()
 
 
-@dataclass(frozen=True)
-class Session:
-    cell: object
-    process: str
-    supplies: tuple
-    temperatures: tuple
-    netlist: Path
-
+class _CellSources:
     @property
     def states(self):
         return logic.states(self.cell)
 
     @property
     def sources(self):
-        return [source_name(pin) for pin in POWER_PINS + tuple(self.cell.inputs)]
+        return [source_name(pin) for pin in tuple(kit.POWER_PINS) + tuple(self.cell.inputs)]
+
+
+@dataclass(frozen=True)
+class Session(_CellSources):
+    cell: object
+    process: str
+    supplies: tuple
+    temperatures: tuple
+    netlist: Path
 
     @property
     def points(self):
@@ -55,35 +58,45 @@ class Session:
         return sorted({round(k * (count - 1) / (SETTLE_POINTS - 1)) for k in range(SETTLE_POINTS)})
 
 
+@dataclass(frozen=True)
+class PointSession(_CellSources):
+    """Chosen points of one cell and process, each solved once at the given gmin."""
+    cell: object
+    process: str
+    chosen: tuple
+    netlist: Path
+    gmin: float = FLOOR_GMIN
+
+    @property
+    def points(self):
+        return list(self.chosen)
+
+    @property
+    def settle(self):
+        return []
+
+
 def _number(value):
     return f"{value:g}"
 
 
+def _one_point(session, vdd, temp, state, mark):
+    printed = "print " + " ".join(f"{source}#branch" for source in session.sources)
+    lines = [f"alter vvpwr dc={_number(vdd)}", f"alter vvpb dc={_number(vdd)}", f"option temp={float(temp):.4f}"]
+    lines += [f"alter {source_name(pin)} dc={_number(vdd) if state.level(pin) else 0}"
+              for pin in session.cell.inputs]
+    return lines + ["op", f'echo "ogleak {mark} {_number(vdd)} {_number(temp)} {state.index}"', printed]
+
+
 def render(session):
     cell = session.cell
-    template = (DECKS / "leakage.sp").read_text()
     sources = []
-    for pin in POWER_PINS:
-        level = session.supplies[0] if pin in kit.SUPPLY_PINS else 0
+    first_supply = session.points[0][0]
+    for pin in kit.POWER_PINS:
+        level = first_supply if pin in kit.SUPPLY_PINS else 0
         sources.append(f"{source_name(pin)} {pin} 0 {_number(level)}")
     for pin in cell.inputs:
         sources.append(f"{source_name(pin)} {pin} 0 0")
-    printed = "print " + " ".join(f"{source}#branch" for source in session.sources)
-
-    states = []
-    for state in session.states:
-        states += [f"    alter {source_name(pin)} dc={'$vdd' if state.level(pin) else 0}"
-                   for pin in cell.inputs]
-        states += ["    op", f'    echo "ogleak point $vdd $celsius {state.index}"', "    " + printed]
-    settle = []
-    for index in session.settle:
-        vdd, temp, state_index = session.points[index]
-        state = session.states[state_index]
-        settle += [f"alter vvpwr dc={_number(vdd)}", f"alter vvpb dc={_number(vdd)}",
-                   f"option temp={float(temp):.4f}"]
-        settle += [f"alter {source_name(pin)} dc={_number(vdd) if state.level(pin) else 0}"
-                   for pin in cell.inputs]
-        settle += ["op", f'echo "ogleak settle {_number(vdd)} {_number(temp)} {state.index}"', printed]
     fields = {
         "CELL": cell.name,
         "PROCESS": session.process,
@@ -91,11 +104,33 @@ def render(session):
         "NETLIST": str(Path(session.netlist).resolve()),
         "PORTS": " ".join(cell.ports),
         "SOURCES": "\n".join(sources),
-        "SUPPLIES": " ".join(_number(vdd) for vdd in session.supplies),
-        "TEMPERATURES": " ".join(_number(temp) for temp in session.temperatures),
-        "STATES": "\n".join(states),
-        "SETTLE": "\n".join(settle),
     }
+
+    if isinstance(session, PointSession):
+        template = (DECKS / "points.sp").read_text()
+        chosen = []
+        for vdd, temp, index in session.points:
+            chosen += _one_point(session, vdd, temp, session.states[index], "point")
+        fields.update(GMIN=f"{session.gmin:g}", POINTS="\n".join(chosen))
+    else:
+        template = (DECKS / "leakage.sp").read_text()
+        printed = "print " + " ".join(f"{source}#branch" for source in session.sources)
+        states = []
+        for state in session.states:
+            states += [f"    alter {source_name(pin)} dc={'$vdd' if state.level(pin) else 0}"
+                       for pin in cell.inputs]
+            states += ["    op", f'    echo "ogleak point $vdd $celsius {state.index}"', "    " + printed]
+        settle = []
+        for index in session.settle:
+            vdd, temp, state_index = session.points[index]
+            settle += _one_point(session, vdd, temp, session.states[state_index], "settle")
+        fields.update(
+            GMIN=f"{SESSION_GMIN:g}",
+            SUPPLIES=" ".join(_number(vdd) for vdd in session.supplies),
+            TEMPERATURES=" ".join(_number(temp) for temp in session.temperatures),
+            STATES="\n".join(states),
+            SETTLE="\n".join(settle),
+        )
     text = template
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
@@ -186,6 +221,10 @@ def cache_key(deck, process):
     return digest.hexdigest()
 
 
+class CacheError(Exception):
+    pass
+
+
 class Cache:
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -194,17 +233,19 @@ class Cache:
         return self.folder / f"{key}.json"
 
     def get(self, key):
+        """The body stored under key, None when there is none, CacheError when it is damaged."""
         path = self.path(key)
         if not path.is_file():
             return None
         try:
             entry = json.loads(path.read_text())
             body = entry["body"]
-            if entry["key"] != key or entry["sha256"] != _body_hash(body):
-                return None
-            return body
+            intact = entry["key"] == key and entry["sha256"] == _body_hash(body)
         except (ValueError, KeyError, TypeError):
-            return None
+            intact = False
+        if not intact:
+            raise CacheError(f"cache entry {path.name} does not parse or fails its hash")
+        return body
 
     def put(self, key, body):
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -224,32 +265,46 @@ def run_ngspice(deck, folder):
     shutil.copyfile(kit.spinit(), folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, env=environment, check=False)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+
+    # notes go to standard error and marks to standard output, so both are line-buffered
+    # into one stream to keep each note ahead of the mark of the point that printed it
+    for program in ("stdbuf", "ngspice"):
+        if shutil.which(program) is None:
+            raise SpiceError(f"{program} is not on PATH")
+    result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment,
+                            check=False)
+    (folder / "ngspice.out").write_text(result.stdout)
     if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}: {' | '.join(tail)}")
-    return result.stdout + "\n" + result.stderr
+        tail = result.stdout.strip().splitlines()[-3:]
+        raise SpiceError(f"ngspice exited with {result.returncode} on {folder / 'deck.sp'}: {' | '.join(tail)}")
+    return result.stdout
 
 
 def simulate(session, cache, folder):
     """Currents of every point of one session, from the cache or a fresh ngspice run.
 
-    Returns (points, ran) where points is a list of measure.Point."""
+    Returns (points, ran, notes) where points is a list of measure.Point and notes holds
+    the lines the run log must show, such as a damaged cache entry run again."""
     deck = render(session)
     key = cache_key(deck, session.process)
-    body = cache.get(key)
+    notes = []
+    try:
+        body = cache.get(key)
+    except CacheError as error:
+        notes.append(f"{error}, so the session runs again")
+        body = None
     ran = False
     if body is None:
         log = run_ngspice(deck, folder)
-        points, repeats = measure.parse_session(log, session.sources, session.points, session.settle)
-        for point in points + repeats:
-            measure.kirchhoff(point, session.sources)
-        measure.settling(points, repeats, session.settle, session.sources)
+        deck_name = f"{session.cell.name} {session.process} deck {Path(folder) / 'deck.sp'}"
+        try:
+            points, repeats = measure.parse_session(log, session.sources, session.points, session.settle)
+            for point in points + repeats:
+                measure.kirchhoff(point, session.sources)
+            measure.settling(points, repeats, session.settle, session.sources)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{deck_name}: {error}") from None
         body = {"points": [[p.vdd, p.temp, p.state, p.branch] for p in points],
                 "ngspice": ngspice_version()}
         cache.put(key, body)
@@ -257,4 +312,4 @@ def simulate(session, cache, folder):
     points = [measure.Point(vdd, temp, state, dict(branch)) for vdd, temp, state, branch in body["points"]]
     if [point.key for point in points] != [measure._key(*item) for item in session.points]:
         raise SpiceError(f"cache entry {key} does not match the session of {session.cell.name}")
-    return points, ran
+    return points, ran, notes

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from ogleak import junctions, kit, netlist
+from ogleak import checks, junctions, kit, netlist
 
 
 @pytest.fixture(scope="module")
@@ -23,7 +23,7 @@ def edit_device(text, index, change):
 
 def test_written_areas_match_the_layout(a21oi):
     cell, layout, text = a21oi
-    assert junctions.area_differences(text, layout, cell) == []
+    assert checks.area_differences(text, layout, cell) == []
 
 
 def test_finger_sum_in_place_of_mean_fails(a21oi):
@@ -31,25 +31,28 @@ def test_finger_sum_in_place_of_mean_fails(a21oi):
     doubled = re.sub(r" m=2 (.*) ad=(\S+)", lambda match: f" m=2 {match.group(1)} ad={2 * float(match.group(2)):.6g}",
                      text, count=1)
     assert doubled != text
-    assert any("junction area" in line for line in junctions.area_differences(doubled, layout, cell))
+    assert any("junction area" in line for line in checks.area_differences(doubled, layout, cell))
 
 
 def test_exchanged_drain_and_source_areas_fail(a21oi):
     cell, layout, text = a21oi
 
     def swap(line):
-        values = dict(re.findall(r" (ad|as)=(\S+)", line))
-        return line.replace(f" ad={values['ad']}", " ad=X").replace(f" as={values['as']}", f" as={values['ad']}") \
-            .replace(" ad=X", f" ad={values['as']}")
+        return re.sub(r" ad=(\S+) as=(\S+)", r" ad=\2 as=\1", line)
 
-    changed = [edit_device(text, index, swap) for index in range(len(cell.devices))]
-    caught = [bool(junctions.area_differences(version, layout, cell)) for version in changed]
-    assert any(caught)
+    unequal = 0
+    for index, line in enumerate(line for line in text.splitlines() if line.startswith("X")):
+        drain, source = re.search(r" ad=(\S+) as=(\S+)", line).groups()
+        if drain == source:
+            continue
+        unequal += 1
+        assert checks.area_differences(edit_device(text, index, swap), layout, cell), line
+    assert unequal
 
 
 def test_missing_junction_value_fails(a21oi):
     cell, layout, text = a21oi
-    with pytest.raises(junctions.JunctionError, match="lacks a junction value"):
-        junctions.area_differences(re.sub(r" pd=\S+", "", text, count=1), layout, cell)
-    with pytest.raises(junctions.JunctionError, match="no device"):
-        junctions.area_differences("* nothing\n", layout, cell)
+    with pytest.raises(checks.CheckError, match=r"written netlist:3: XMPA0 lacks a junction value \(pd\)"):
+        checks.area_differences(re.sub(r" pd=\S+", "", text, count=1), layout, cell)
+    with pytest.raises(netlist.NetlistError, match="subcircuit not found in written netlist"):
+        checks.area_differences("* nothing\n", layout, cell)

@@ -10,8 +10,8 @@ PROVENANCE = {"run": "read-back test", "command": "pytest"}
 
 
 def inverter(low_vpwr=40e-12, high_vpwr=200e-12):
-    low = {"VPWR": low_vpwr, "VGND": -low_vpwr + 1e-12, "VPB": 3e-12, "VNB": -4e-12, "A": 0.0}
-    high = {"VPWR": high_vpwr, "VGND": -high_vpwr - 2e-12, "VPB": 1e-12, "VNB": 1e-12, "A": 0.0}
+    low = {"VPWR": low_vpwr, "VGND": -low_vpwr + 1e-12, "VPB": 3e-12, "VNB": -4e-12, "A": -2e-17}
+    high = {"VPWR": high_vpwr, "VGND": -high_vpwr - 2e-12, "VPB": 1e-12, "VNB": 1e-12, "A": 5e-17}
     return CellData("case_inv", 3.75, ["A"], ["Y"], {"Y": "(!A)"}, {},
                     [StateData("!A", low), StateData("A", high)])
 
@@ -28,41 +28,55 @@ def scaled(cell, when, pin, factor):
     return CellData(cell.name, cell.area, cell.inputs, cell.outputs, cell.functions, cell.three_state, states)
 
 
+# read-back
+
 def test_clean_library_passes(tmp_path):
     cell = inverter()
     report = checks.readback(written(tmp_path, cell), [cell], CORNER.vdd)
     assert not report.failures
-    assert report.compared == 2 * (1 + 4)
+    # per state: the group, four pg pins and both levels of A, then the cell mean
+    assert report.compared == 2 * (1 + 4 + 2) + 1
 
 
-def test_just_past_five_percent_fails(tmp_path):
+def test_just_past_the_printed_digits_fails(tmp_path):
     cell = inverter()
     path = written(tmp_path, cell)
-    assert not checks.readback(path, [scaled(cell, "A", "VGND", 1 / 1.049)], CORNER.vdd).failures
-    report = checks.readback(path, [scaled(cell, "A", "VGND", 1 / 1.051)], CORNER.vdd)
+    assert not checks.readback(path, [scaled(cell, "A", "VGND", 1 + 0.9e-7)], CORNER.vdd).failures
+    report = checks.readback(path, [scaled(cell, "A", "VGND", 1 + 1.1e-7)], CORNER.vdd)
     assert [line.split(":")[0] for line in report.failures] == ["case_inv A VGND current"]
 
 
-def test_one_picoampere_floor(tmp_path):
+def test_wrong_writer_scale_fails(tmp_path, monkeypatch):
+    # the writer's own unit table taking mA for uA writes every current 1000 times too large
     cell = inverter()
+    monkeypatch.setitem(kit._PREFIXES, "m", 1e-6)
     path = written(tmp_path, cell)
-    inside = scaled(cell, "!A", "VNB", (4e-12 + 0.95e-12) / 4e-12)
-    past = scaled(cell, "!A", "VNB", (4e-12 + 1.05e-12) / 4e-12)
-    assert not checks.readback(path, [inside], CORNER.vdd).failures
-    assert len(checks.readback(path, [past], CORNER.vdd).failures) == 1
+    monkeypatch.undo()
+    report = checks.readback(path, [cell], CORNER.vdd)
+    currents = [line for line in report.failures if " current:" in line]
+    assert len(currents) == 2 * 4
+
+
+def test_unit_size():
+    assert checks.unit_size("1nW", "W") == pytest.approx(1e-9, rel=1e-15)
+    assert checks.unit_size("1mA", "A") == pytest.approx(1e-3, rel=1e-15)
+    assert checks.unit_size("10uA", "A") == pytest.approx(1e-5, rel=1e-15)
+    for text, base in (("1mA", "W"), ("1xA", "A"), ("", "W"), ("mA", "A")):
+        with pytest.raises(checks.CheckError):
+            checks.unit_size(text, base)
 
 
 def test_worst_is_the_larger_in_either_order(tmp_path):
     cell = inverter()
     path = written(tmp_path, cell)
-    first = scaled(scaled(cell, "!A", "VGND", 1.02), "A", "VGND", 1.04)
-    second = scaled(scaled(cell, "!A", "VGND", 1.04), "A", "VGND", 1.02)
+    small, large = 1 + 0.3e-7, 1 + 0.8e-7
+    first = scaled(scaled(cell, "!A", "VGND", small), "A", "VGND", large)
+    second = scaled(scaled(cell, "!A", "VGND", large), "A", "VGND", small)
     worst_first = checks.readback(path, [first], CORNER.vdd)
     worst_second = checks.readback(path, [second], CORNER.vdd)
     assert worst_first.worst_item == "case_inv A VGND current"
     assert worst_second.worst_item == "case_inv !A VGND current"
-    assert worst_first.worst == pytest.approx(worst_second.worst, rel=0.05)
-    assert worst_first.worst > 0.7
+    assert 0.7 < worst_first.worst < 1.0 and 0.7 < worst_second.worst < 1.0
 
 
 def test_exchanged_whens_fail(tmp_path):
@@ -74,6 +88,28 @@ def test_exchanged_whens_fail(tmp_path):
     assert len(report.failures) >= 4
 
 
+def test_exchanged_gate_levels_fail(tmp_path):
+    cell = inverter()
+    path = written(tmp_path, cell)
+    text = path.read_text().replace("input_low_value", "input_x_value").replace(
+        "input_high_value", "input_low_value").replace("input_x_value", "input_high_value")
+    path.write_text(text)
+    report = checks.readback(path, [cell], CORNER.vdd)
+    assert sorted(line.split(":")[0] for line in report.failures) == [
+        "case_inv !A A input_high_value", "case_inv !A A input_low_value",
+        "case_inv A A input_high_value", "case_inv A A input_low_value"]
+
+
+def test_cell_mean_is_checked(tmp_path):
+    cell = inverter()
+    path = written(tmp_path, cell)
+    text = path.read_text()
+    mean = re.search(r"^ +cell_leakage_power : (\S+);", text, re.M)
+    path.write_text(text.replace(mean.group(0), f"cell_leakage_power : {2 * float(mean.group(1))};"))
+    report = checks.readback(path, [cell], CORNER.vdd)
+    assert [line.split(":")[0] for line in report.failures] == ["case_inv cell_leakage_power"]
+
+
 def test_missing_state_and_cell_fail(tmp_path):
     cell = inverter()
     path = written(tmp_path, cell)
@@ -81,17 +117,43 @@ def test_missing_state_and_cell_fail(tmp_path):
     report = checks.readback(path, [cell, other], CORNER.vdd)
     assert report.failures == ["case_other: not in the library"]
     three = CellData("case_inv", 3.75, ["A", "B"], ["Y"], {}, {},
-                     [StateData("!A&B", cell.states[0].currents)] + cell.states)
-    assert "case_inv: state !A&B is missing" in checks.readback(path, [three], CORNER.vdd).failures
+                     [StateData("!A&B", dict(cell.states[0].currents, B=0.0))]
+                     + [StateData(state.when + "&!B", dict(state.currents, B=0.0)) for state in cell.states]
+                     + [StateData("A&B", dict(cell.states[1].currents, B=0.0))])
+    failures = checks.readback(path, [three], CORNER.vdd).failures
+    assert "case_inv: state !A&B is missing" in failures
 
 
 def test_missing_and_garbled_files_raise(tmp_path):
-    with pytest.raises(liberty.LibertyError):
+    with pytest.raises(checks.CheckError, match="cannot be read"):
         checks.readback(tmp_path / "none.lib", [inverter()], CORNER.vdd)
     garbled = tmp_path / "garbled.lib"
     garbled.write_text("library (x) { cell (y) { leakage_power () { when : ")
-    with pytest.raises(liberty.LibertyError):
+    with pytest.raises(checks.CheckError, match="does not parse"):
         checks.readback(garbled, [inverter()], CORNER.vdd)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('leakage_power_unit : "1nW";', "", "leakage_power_unit"),
+    ('current_unit : "1mA";', 'current_unit : "1 mW";', "current_unit|unit of A"),
+    ('current_unit : "1mA";', 'current_unit : "1furlong";', "unit of A"),
+])
+def test_missing_or_garbled_unit_raises(tmp_path, old, new, message):
+    path = written(tmp_path, inverter())
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(checks.CheckError, match=message):
+        checks.readback(path, [inverter()], CORNER.vdd)
+
+
+def test_garbled_value_raises(tmp_path):
+    path = written(tmp_path, inverter())
+    text = path.read_text()
+    value = re.search(r"value : (\S+);", text[text.index("pg_current"):]).group(0)
+    path.write_text(text.replace(value, 'value : "lots";', 1))
+    with pytest.raises(checks.CheckError, match="not a number"):
+        checks.readback(path, [inverter()], CORNER.vdd)
 
 
 def test_nothing_compared_fails(tmp_path):
@@ -128,3 +190,47 @@ def test_leftover_nwell_group_fails(tmp_path):
     path.write_text(text[:end] + extra + text[end:])
     report = checks.readback(path, [cell], CORNER.vdd)
     assert any("not VPWR alone" in line for line in report.failures)
+
+
+def test_repeated_group_raises(tmp_path):
+    path = written(tmp_path, inverter())
+    text = path.read_text()
+    start = text.index("    leakage_power () {")
+    end = text.index("    }\n", start) + len("    }\n")
+    path.write_text(text[:end] + text[start:end] + text[end:])
+    with pytest.raises(checks.CheckError, match="twice"):
+        checks.read_library(path)
+
+
+def test_kit_units_by_hand(tmp_path):
+    # hd writes power in nW and currents in mA
+    cell = inverter()
+    text = written(tmp_path, cell).read_text()
+    assert 'leakage_power_unit : "1nW"' in text and 'current_unit : "1mA"' in text
+    vpwr = re.findall(r'pg_current \("?VPWR"?\) \{\s*value : (\S+);', text)
+    assert [float(value) for value in vpwr] == pytest.approx([40e-12 / 1e-3, 200e-12 / 1e-3], rel=1e-7)
+    power = re.findall(r'related_pg_pin : "VPWR";\s*value : (\S+);', text)
+    assert [float(value) for value in power] == pytest.approx([1.8 * 43e-12 / 1e-9, 1.8 * 201e-12 / 1e-9], rel=1e-7)
+
+
+# states below the floor
+
+def test_floor_just_past_the_limit():
+    inside = checks.below_floor([("case", 0.99e-15, 0.2e-15)])
+    assert not inside.failures and inside.judged == 1
+    for figures in ([("case", 1.01e-15, 0.2e-15)], [("case", 0.2e-15, 1.01e-15)], [("case", 0.2e-15, -1.01e-15)]):
+        report = checks.below_floor(figures)
+        assert len(report.failures) == 1 and report.failures[0].startswith("case:")
+
+
+def test_floor_highest_in_either_order():
+    one, two = ("first", 3e-16, 1e-16), ("second", 2e-16, 6e-16)
+    for figures in ([one, two], [two, one]):
+        report = checks.below_floor(figures)
+        assert (report.highest_item, report.highest) == ("second", 6e-16)
+
+
+def test_floor_garbled_figure_fails():
+    for bad in (float("nan"), None, "1e-16"):
+        report = checks.below_floor([("case", 3e-16, bad)])
+        assert len(report.failures) == 1 and report.judged == 0

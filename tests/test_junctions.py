@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ogleak import junctions, kit, netlist
+from ogleak import checks, junctions, kit, netlist
 from ogleak.junctions import JunctionError
 
 CASES = Path(__file__).parent / "cases" / "junctions"
@@ -44,12 +44,13 @@ def test_continuation_line_is_joined():
     ("demo__suffix", "w=650n"),
     ("demo__no_ps", "has no ps"),
     ("demo__zero_area", "ad=0,"),
-    ("demo__three_nodes", "3 nodes"),
+    ("demo__three_nodes", r"too few nodes \(3 of 4\)"),
     ("demo__unknown_model", "unknown model"),
     ("demo__half_m", "m=1.5"),
     ("demo__capacitor", "C0 is not a transistor"),
     ("demo__empty", "no transistors"),
-    ("demo__loose_plus", r"\+ is not a transistor"),
+    ("demo__loose_plus", "continuation line has no statement to join"),
+    ("demo__other_parameter", "X0 has unknown parameter nrd"),
     ("demo__absent", "not found"),
 ])
 def test_garbled_extraction_raises(cell, reason):
@@ -60,6 +61,17 @@ def test_garbled_extraction_raises(cell, reason):
 def test_unclosed_subcircuit_raises():
     with pytest.raises(JunctionError, match="demo__no_ends: .*no .ends for demo__no_ends"):
         junctions.read_extracted(CASES / "unclosed.spice", "demo__no_ends")
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("X9 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", "X9 stands outside a subcircuit"),
+    (".ends", ".ends without .subckt"),
+])
+def test_statement_outside_the_subcircuit_raises(tmp_path, line, reason):
+    path = tmp_path / "inv.spice"
+    path.write_text((CASES / "inv.spice").read_text() + line + "\n.end\n")
+    with pytest.raises(JunctionError, match=rf"^demo__inv: .*inv\.spice:7: {reason}"):
+        junctions.read_extracted(path, "demo__inv")
 
 
 def test_missing_extraction_file_raises():
@@ -181,13 +193,6 @@ def test_unknown_kit_is_named(tmp_path):
         junctions.extract("hd", ["sky130_fd_sc_hdll__inv_1"], tmp_path)
 
 
-def test_kit_layout_paths():
-    assert kit.gds_path("hd").name == "sky130_fd_sc_hd.gds"
-    assert kit.gds_path("hdll").name == "sky130_fd_sc_hdll.gds"
-    assert kit.gds_path("hdll").parent.parent.name == "sky130_fd_sc_hdll"
-    assert kit.magicrc().name == "sky130A.magicrc"
-
-
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("junctions")
@@ -198,25 +203,28 @@ def extracted(tmp_path_factory):
     return folder, found
 
 
-def test_inv_1_matches_hand_calculation(extracted):
+def test_nand2_1_matches_hand_calculation(extracted):
     _, found = extracted
-    inverter = found["hd"][1]["sky130_fd_sc_hd__inv_1"]
+    nand = found["hd"][1]["sky130_fd_sc_hd__nand2_1"]
 
-    # NMOS drain of 0.65 um by 0.26 um
-    assert values(inverter["MMIN1"]) == pytest.approx((0.65 * 0.26, 0.65 * 0.26, 2 * (0.65 + 0.26),
-                                                       2 * (0.65 + 0.26)), rel=1e-9)
-    assert values(inverter["MMIP1"]) == pytest.approx((0.26, 0.26, 2.52, 2.52), rel=1e-9)
+    # the 0.65 um NMOS diffusion runs 0.26 um from the Y end to gate A and 0.27 um between the gates,
+    # and Magic gives each stack device half of the shared strip
+    outer = (0.65 * 0.26, 2 * (0.65 + 0.26))
+    shared = (0.65 * 0.135, 0.65 + 2 * 0.135)
+    assert values(nand["MMN0"]) == pytest.approx((outer[0], shared[0], outer[1], shared[1]), rel=1e-9)
+    assert values(nand["MMN1"]) == pytest.approx((shared[0], outer[0], shared[1], outer[1]), rel=1e-9)
 
 
 def test_all_twenty_cells_assign(extracted):
-    _, found = extracted
+    folder, found = extracted
     for kit_name in kit.KITS:
         cells, result = found[kit_name]
         assert sorted(result) == sorted(cell.name for cell in cells)
         for cell in cells:
             assert list(result[cell.name]) == [device.name for device in cell.devices]
-            for junction in result[cell.name].values():
-                assert all(0.01 < value < 10 for value in values(junction)), (cell.name, junction)
+            layout = junctions.read_extracted(folder / f"{cell.name}.spice", cell.name)
+            written = netlist.spice_text(cell, result[cell.name])
+            assert checks.area_differences(written, layout, cell) == [], cell.name
 
 
 def test_a21oi_2_written_with_junctions_compares_equal(extracted):
@@ -228,7 +236,7 @@ def test_a21oi_2_written_with_junctions_compares_equal(extracted):
     assert len(device_lines) == 6
     for line in device_lines:
         assert re.search(r" ad=[\d.]+ as=[\d.]+ pd=[\d.]+ ps=[\d.]+$", line), line
-    assert netlist.compare_with_kit(cell, kit.spice_path("hd"), result[cell.name]) == []
+    assert checks.compare_with_kit(cell, kit.spice_path("hd"), result[cell.name]) == []
 
 
 def test_extraction_is_reused_until_its_stamp_changes(extracted):

@@ -14,7 +14,7 @@ def case_header_text():
 # kit names and paths
 
 @pytest.mark.parametrize("call", [
-    kit.library_name, kit.cdl_path, kit.spice_path, kit.lef_paths, kit.liberty_paths, kit.read_header,
+    kit.library_name, kit.cdl_path, kit.spice_path, kit.lef_paths, kit.read_header,
     lambda name: kit.shipped_liberty(name, "tt_025C_1v80"),
     lambda name: kit.cell_area(name, "sky130_fd_sc_hd__inv_1"),
 ])
@@ -30,51 +30,40 @@ def test_names():
 
 def test_unset_pdk_root_is_named(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    for call in (lambda: kit.cdl_path("hd"), kit.model_lib, kit.spinit, lambda: kit.liberty_paths("hdll")):
+    for call in (lambda: kit.cdl_path("hd"), kit.model_lib, kit.spinit, lambda: kit.gds_path("hdll")):
         with pytest.raises(kit.KitError, match="PDK_ROOT"):
             call()
 
 
 def test_missing_kit_file_is_named(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    for call in (lambda: kit.cdl_path("hdll"), lambda: kit.lef_paths("hd"), lambda: kit.liberty_paths("hd"),
+    for call in (lambda: kit.cdl_path("hdll"), lambda: kit.lef_paths("hd"), lambda: kit.gds_path("hd"),
                  lambda: kit.shipped_liberty("hd", "tt_025C_1v80"), kit.model_lib):
         with pytest.raises(kit.KitError, match="PDK_ROOT"):
             call()
 
 
-def test_kit_paths():
+def test_kit_paths(monkeypatch, tmp_path):
+    made = {
+        "cdl": ("hdll", "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl"),
+        "spice": ("hd", "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
+        "liberty": ("hdll", "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz"),
+        "models": (None, "sky130A/libs.tech/combined/sky130.lib.spice"),
+    }
+    for _, relative in made.values():
+        (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / relative).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.cdl_path("hdll") == tmp_path / made["cdl"][1]
+    assert kit.spice_path("hd") == tmp_path / made["spice"][1]
     assert kit.spice_path("hdll") is None
-    assert kit.spice_path("hd").name == "sky130_fd_sc_hd.spice"
-    assert [path.name for path in kit.lef_paths("hd")] == ["sky130_fd_sc_hd.lef"]
-    assert [path.name for path in kit.lef_paths("hdll")] == ["sky130_fd_sc_hdll_merged.lef"]
-    assert kit.cdl_path("hdll").name == "sky130_fd_sc_hdll.cdl"
-    assert kit.model_lib().name == "sky130.lib.spice"
-    assert kit.spinit().name == "spinit"
-
-    hd = kit.liberty_paths("hd")
-    hdll = kit.liberty_paths("hdll")
-    assert len(hd) == 18 and all(path.suffix == ".lib" for path in hd)
-    assert len(hdll) == 3 and all(path.name.endswith(".lib.gz") for path in hdll)
-    assert kit.shipped_liberty("hdll", "ff_100C_1v95").name == "sky130_fd_sc_hdll__ff_100C_1v95.lib.gz"
-    with pytest.raises(kit.KitError, match="tt_150C_1v80"):
-        kit.shipped_liberty("hd", "tt_150C_1v80")
+    assert kit.shipped_liberty("hdll", "ff_100C_1v95") == tmp_path / made["liberty"][1]
+    assert kit.model_lib() == tmp_path / made["models"][1]
+    with pytest.raises(kit.KitError, match="sky130_fd_sc_hdll__tt_150C_1v80.lib.gz not found"):
+        kit.shipped_liberty("hdll", "tt_150C_1v80")
 
 
 # headers
-
-def test_kit_header_derate():
-    hd = kit.read_header("hd")
-    hdll = kit.read_header("hdll")
-    assert hd.slew_derate_from_library == 1.0
-    assert hdll.slew_derate_from_library == 0.75
-    for header in (hd, hdll):
-        assert header.leakage_power_unit == "1nW"
-        assert header.current_unit == "1mA"
-        assert header.voltage_map["VPWR"] == header.nom_voltage
-        assert header.voltage_map["VNB"] == 0
-    assert hdll.library == "sky130_fd_sc_hdll__tt_025C_1v80"
-
 
 def test_case_header():
     header = kit.parse_header(case_header_text(), "header.lib")

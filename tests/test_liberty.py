@@ -1,12 +1,11 @@
 import itertools
-import shutil
-import subprocess
+import re
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from ogleak import corners, kit, liberty
+from ogleak import checks, corners, kit, liberty
 from ogleak.liberty import CellData, StateData
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -56,12 +55,12 @@ def parsed(path):
 def test_read_back_matches_written_values(tmp_path):
     cells = made_up_cells()
     path = write(tmp_path, cells=cells)
-    written = liberty.read_leakage(path)
+    written = checks.read_library(path)
     assert list(written) == [cell.name for cell in cells]
 
     for cell in cells:
         by_when = {state.when: state for state in cell.states}
-        records = written[cell.name]
+        records = written[cell.name].states
         assert [record.when for record in records] == [state.when for state in cell.states]
         for record in records:
             state = by_when[record.when]
@@ -82,23 +81,11 @@ def test_read_back_matches_written_values(tmp_path):
                 assert record.gate[pin]["low"] < 0 < record.gate[pin]["high"]
 
 
-def test_kit_units_read_back(tmp_path):
-    header = kit.read_header("hd")
-    cells = made_up_cells()
-    path = liberty.write_library(tmp_path / "hd.lib", "hd", HOT, header, cells, PROVENANCE)
-    text = path.read_text()
-    assert 'leakage_power_unit : "1nW"' in text and 'current_unit : "1mA"' in text
-    record = liberty.read_leakage(path)["case_inv"][0]
-    supplied = cells[0].states[0].currents["VPWR"] + cells[0].states[0].currents["VPB"]
-    assert record.power["VPWR"] == pytest.approx(HOT.vdd * supplied, rel=1e-6)
-    assert record.current["VGND"] == pytest.approx(cells[0].states[0].currents["VGND"], rel=1e-6)
-
-
 def test_close_values_stay_apart(tmp_path):
     cell = made_up_cell("case_inv", ["A"], ["Y"], {"Y": "(!A)"})
     cell.states[0].currents["VPWR"] = 1e-12
     cell.states[1].currents["VPWR"] = 1e-12 * (1 + 1e-6)
-    first, second = liberty.read_leakage(write(tmp_path, cells=[cell]))["case_inv"]
+    first, second = checks.read_library(write(tmp_path, cells=[cell]))["case_inv"].states
     assert second.current["VPWR"] > first.current["VPWR"]
     assert second.current["VPWR"] / first.current["VPWR"] == pytest.approx(1 + 1e-6, rel=1e-8)
 
@@ -124,8 +111,11 @@ def test_leakage_group_holds_vpwr_and_vpb():
 
 # header
 
-@pytest.mark.parametrize("kit_name, derate", [("hd", 1.0), ("hdll", 0.75)])
-def test_kit_derate_reaches_written_header(tmp_path, kit_name, derate):
+@pytest.mark.parametrize("kit_name", ["hd", "hdll"])
+def test_kit_derate_reaches_written_header(tmp_path, kit_name):
+    shipped = kit.shipped_liberty(kit_name, "tt_025C_1v80")
+    with kit.open_text(shipped) as stream:
+        derate = float(re.search(r"slew_derate_from_library\s*:\s*([0-9.]+)", stream.read(200000)).group(1))
     header = kit.read_header(kit_name)
     path = liberty.write_library(tmp_path / f"{kit_name}.lib", kit_name, corners.Corner("ss", 1.60, 125),
                                  header, made_up_cells(), PROVENANCE)
@@ -139,8 +129,6 @@ def test_kit_derate_reaches_written_header(tmp_path, kit_name, derate):
     conditions = library.get_group("operating_conditions", "ss_125C_1v60")
     assert (conditions["voltage"], conditions["process"], conditions["temperature"]) == (1.6, 1, 125)
     assert library["default_operating_conditions"].value == "ss_125C_1v60"
-    run_sta(path, tmp_path)
-    run_yosys(path, 3)
 
 
 def test_case_header_reaches_written_header(tmp_path):
@@ -192,35 +180,6 @@ def test_bad_provenance_raises(tmp_path, provenance):
     assert not (tmp_path / "case.lib").exists()
 
 
-# tools
-
-def run_sta(path, folder):
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    script = folder / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"read done\"\n")
-    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "read done" in output, output
-    assert "Warning" not in output and "Error" not in output, output
-
-
-def run_yosys(path, cells):
-    assert shutil.which("yosys"), "Yosys is not on PATH"
-    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
-                            timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert f"Imported {cells} cell types" in output, output
-    assert "warning" not in output.lower() and "error" not in output.lower(), output
-
-
-def test_tools_read_written_library(tmp_path):
-    path = write(tmp_path, corner=EXTRAPOLATED)
-    run_sta(path, tmp_path)
-    run_yosys(path, 3)
-
-
 # refused input
 
 def replace_state(cell, index, **changes):
@@ -238,22 +197,24 @@ def broken_cells():
     short = inv()
     short.states.pop()
     return {
-        "missing current": replace_state(inv(), 0, currents=without_vnb),
-        "extra current": replace_state(inv(), 0, currents=with_output),
-        "nan current": replace_state(inv(), 0, currents=with_nan),
-        "missing state": short,
-        "repeated state": replace_state(nand(), 1, when="!A&!B"),
-        "inputs out of order": replace_state(nand(), 1, when="B&!A"),
-        "unknown input": replace_state(inv(), 1, when="X"),
-        "no function": CellData("case_inv", 1.0, ["A"], ["Y"], {}, {}, inv().states),
-        "three_state on an input": CellData("case_inv", 1.0, ["A"], ["Y"], {"Y": "!A"}, {"A": "1"}, inv().states),
+        "missing current": (replace_state(inv(), 0, currents=without_vnb), "has currents for"),
+        "extra current": (replace_state(inv(), 0, currents=with_output), "has currents for"),
+        "nan current": (replace_state(inv(), 0, currents=with_nan), "current VPB is nan"),
+        "missing state": (short, "has 1 states, expected 2"),
+        "repeated state": (replace_state(nand(), 1, when="!A&!B"), "given twice"),
+        "inputs out of order": (replace_state(nand(), 1, when="B&!A"), "in order"),
+        "unknown input": (replace_state(inv(), 1, when="X"), "in order"),
+        "no function": (CellData("case_inv", 1.0, ["A"], ["Y"], {}, {}, inv().states), "has no function"),
+        "three_state on an input": (CellData("case_inv", 1.0, ["A"], ["Y"], {"Y": "!A"}, {"A": "1"}, inv().states),
+                                    "not an output"),
     }
 
 
 @pytest.mark.parametrize("case", list(broken_cells()))
 def test_bad_cell_data_raises(tmp_path, case):
-    with pytest.raises(liberty.LibertyError):
-        write(tmp_path, cells=[broken_cells()[case]])
+    cell, message = broken_cells()[case]
+    with pytest.raises(liberty.LibertyError, match=message):
+        write(tmp_path, cells=[cell])
 
 
 @pytest.mark.parametrize("name, message", [
@@ -264,18 +225,8 @@ def test_bad_cell_data_raises(tmp_path, case):
     ("absent.lib", "cannot be read"),
 ])
 def test_bad_library_raises(name, message):
-    with pytest.raises(liberty.LibertyError, match=message):
-        liberty.read_leakage(CASES / name)
-
-
-def test_repeated_group_raises(tmp_path):
-    text = write(tmp_path).read_text()
-    start = text.index("    leakage_power () {")
-    end = text.index("    }\n", start) + len("    }\n")
-    path = tmp_path / "twice.lib"
-    path.write_text(text[:end] + text[start:end] + text[end:])
-    with pytest.raises(liberty.LibertyError, match="twice"):
-        liberty.read_leakage(path)
+    with pytest.raises(checks.CheckError, match=message):
+        checks.read_library(CASES / name)
 
 
 def test_group_must_hold_a_positive_power():

@@ -47,9 +47,37 @@ def test_missing_end_mark_fails():
         parse(LOG.replace("ogleak done", ""))
 
 
-def test_ngspice_error_fails():
-    with pytest.raises(measure.MeasureError, match="could not find"):
-        parse(LOG + "Error: could not find a valid modelname\n")
+@pytest.mark.parametrize("line", [
+    "Error: unknown parameter (w)",
+    "singular matrix: check node xdut.n1",
+    "doAnalyses: TRAN:  Timestep too small",
+    "no convergence in op",
+    "could not find a valid modelname",
+    "run simulation(s) aborted",
+])
+def test_ngspice_error_fails(line):
+    with pytest.raises(measure.MeasureError, match="before the end of the session"):
+        parse(LOG.replace("ogleak done", line + "\nogleak done"))
+
+
+@pytest.mark.parametrize("line", [
+    "Note: Starting dynamic gmin stepping",
+    "Note: Dynamic gmin stepping completed",
+    "Note: Starting true gmin stepping",
+    "Note: True gmin stepping completed",
+    "Note: Starting spice3 gmin stepping",
+    "Note: Starting source stepping",
+    "Note: Source stepping completed",
+    "Note: Transient op started",
+    "Note: Transient op finished successfully",
+])
+def test_fallback_fails_naming_its_point(line):
+    fallback = LOG.replace("ogleak point 1.8 25 1", line + "\nogleak point 1.8 25 1")
+    with pytest.raises(measure.MeasureError, match=r"before point 1\.8 V 25 C state 1: " + line):
+        parse(fallback)
+    settle = LOG.replace("ogleak settle 1.8 25 1", line + "\nogleak settle 1.8 25 1")
+    with pytest.raises(measure.MeasureError, match=r"before settling point 1\.8 V 25 C state 1"):
+        parse(settle)
 
 
 def point(currents):

@@ -1,14 +1,12 @@
 import dataclasses
-import importlib.util
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from ogleak import netlist
+from ogleak import checks, netlist
+from ogleak.checks import CheckError
 from ogleak.junctions import Junction
 from ogleak.netlist import NetlistError
 
@@ -16,7 +14,6 @@ CASES = Path(__file__).parent / "cases" / "netlist"
 GOOD = CASES / "good.cdl"
 BAD = CASES / "bad.cdl"
 KIT = CASES / "kit.spice"
-PATCH = Path(__file__).parent / "faults" / "netlist_mult.patch"
 TEN = ("nand3_1", "nor3_1", "a21oi_2", "o21ai_1", "mux2i_1", "einvp_1",
        "inv_1", "buf_1", "nand2_1", "nor2_1")
 
@@ -97,6 +94,9 @@ def test_missing_file_fails():
     ("demo__garbled_w", "w=0.6x5", "does not parse"),
     ("demo__suffixed_w", "w=650000u", "does not parse"),
     ("demo__mult2", "mult=2", "mult=2"),
+    ("demo__misspelt_sb", "MMN0", "MMN0 has unknown parameter sbb"),
+    ("demo__drain_area", "MMN0", "MMN0 has unknown parameter ad"),
+    ("demo__fingers", "MMN0", "MMN0 has unknown parameter nf"),
     ("demo__no_pininfo", ".SUBCKT demo__no_pininfo", "PININFO"),
     ("demo__resistor", "RR0", "not a transistor"),
 ])
@@ -109,20 +109,8 @@ def test_faulty_cdl_names_cell_and_line(cell, marker, reason):
 
 
 def test_unclosed_subckt_fails():
-    with pytest.raises(NetlistError, match="demo__no_ends: .*no .ENDS"):
+    with pytest.raises(NetlistError, match="demo__no_ends: .*no .ends for demo__no_ends"):
         netlist.read_cdl(BAD, "demo__no_ends")
-
-
-def test_hdll_twins_differ_only_in_pmos_length(pdk, hd):
-    hdll = pdk / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl"
-    for short in TEN:
-        ours = netlist.read_cdl(hdll, f"sky130_fd_sc_hdll__{short}")
-        theirs = netlist.read_cdl(hd["cdl"], f"sky130_fd_sc_hd__{short}")
-        assert {device.l for device in ours.devices if device.polarity == "p"} == {0.18}
-        stretched = [dataclasses.replace(device, l=0.18) if device.polarity == "p" else device
-                     for device in theirs.devices]
-        assert ours.ports == theirs.ports
-        assert netlist.reduce(ours.devices, ours.ports) == netlist.reduce(stretched, theirs.ports)
 
 
 # writer
@@ -155,9 +143,10 @@ def test_written_text_reads_back(tmp_path):
     cell = netlist.read_cdl(GOOD, "demo__nand2")
     path = tmp_path / "cell.sp"
     netlist.write_spice(cell, path)
-    again = netlist.read_kit_spice(path, cell.name)
+    again = netlist.read_file(path, cell.name, netlist.WRITTEN)
     strip = [dataclasses.replace(device, name="", line=0) for device in cell.devices]
-    assert [dataclasses.replace(device, name="", line=0) for device in again] == strip
+    assert again.ports == cell.ports
+    assert [dataclasses.replace(device, name="", line=0) for device in again.devices] == strip
 
 
 def made_up_junctions(cell):
@@ -176,7 +165,7 @@ def test_writer_adds_junction_areas(tmp_path):
     assert lines[4] == ("XMN0 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 sa=0.265 sb=0.265 sd=0.28 "
                         "ad=0.12 as=0.123457 pd=1.1 ps=2.2")
     assert all(re.search(r" ad=\S+ as=\S+ pd=\S+ ps=\S+$", line) for line in lines[2:-1])
-    assert netlist.compare_with_kit(cell, KIT, areas) == []
+    assert checks.compare_with_kit(cell, KIT, areas) == []
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -193,10 +182,10 @@ def test_writer_rejects_faulty_junctions(edit, message):
         netlist.spice_text(cell, areas)
 
 
-# kit SPICE reader
+# kit and written views
 
 def test_kit_sizes_are_read_in_um():
-    devices = netlist.read_kit_spice(KIT, "demo__nand2")
+    devices = netlist.read_file(KIT, "demo__nand2", netlist.KIT_SPICE).devices
     assert [(device.w, device.l, device.m) for device in devices[:3]] == [(1.0, 0.15, 1), (1.0, 0.15, 1),
                                                                          (0.65, 0.15, 1)]
     assert devices[5].line == line_of(KIT, "X5 ")
@@ -204,7 +193,23 @@ def test_kit_sizes_are_read_in_um():
 
 def test_kit_reader_rejects_other_elements():
     with pytest.raises(NetlistError, match=r"demo__resistor: .*kit\.spice:\d+: R0"):
-        netlist.read_kit_spice(KIT, "demo__resistor")
+        netlist.read_file(KIT, "demo__resistor", netlist.KIT_SPICE)
+
+
+def test_kit_reader_refuses_other_parameters():
+    with pytest.raises(NetlistError, match=rf"demo__fingers: .*kit\.spice:{line_of(KIT, 'X0 Y A VGND')}: "
+                                           "X0 has unknown parameter nf"):
+        netlist.read_file(KIT, "demo__fingers", netlist.KIT_SPICE)
+
+
+@pytest.mark.parametrize("edit, line, reason", [
+    (lambda text: text.replace(" sd=", " sdd=", 1), 3, "XMP0 has unknown parameter sdd"),
+    (lambda text: text.replace("w=0.65", "w=650000u", 1), 5, "XMN0 has w=650000u, which does not parse"),
+], ids=["name", "suffix"])
+def test_written_reader_refuses_what_the_writer_never_puts_out(edit, line, reason):
+    cell = netlist.read_cdl(GOOD, "demo__nand2")
+    with pytest.raises(NetlistError, match=rf"^demo__nand2: written netlist:{line}: {reason}"):
+        netlist.read_text(edit(netlist.spice_text(cell)), cell.name, netlist.WRITTEN)
 
 
 # reduction
@@ -213,15 +218,15 @@ def test_multiplier_equals_parallel_devices():
     single = [device("M0", "Y", "A", "VGND", m=2)]
     double = [device("M0", "Y", "A", "VGND"), device("M1", "VGND", "A", "Y")]
     triple = double + [device("M2", "Y", "A", "VGND")]
-    assert netlist.reduce(single, PORTS) == netlist.reduce(double, PORTS)
-    assert netlist.reduce(single, PORTS) != netlist.reduce(triple, PORTS)
+    assert checks.reduce(single, PORTS) == checks.reduce(double, PORTS)
+    assert checks.reduce(single, PORTS) != checks.reduce(triple, PORTS)
 
 
 def test_stack_with_multiplier_equals_split_stacks():
     shared = [device("M0", "Y", "A", "mid", m=2), device("M1", "mid", "B", "VGND", m=2)]
     split = [device("M0", "Y", "A", "n1"), device("M1", "n1", "B", "VGND"),
              device("M2", "VGND", "B", "n2"), device("M3", "n2", "A", "Y")]
-    assert netlist.reduce(shared, PORTS) == netlist.reduce(split, PORTS)
+    assert checks.reduce(shared, PORTS) == checks.reduce(split, PORTS)
 
 
 def test_stack_order_counts_and_ends_do_not():
@@ -231,7 +236,7 @@ def test_stack_order_counts_and_ends_do_not():
         devices = [device("M0", "Y", top, upper), device("M1", upper, "C", lower), device("M2", lower, bottom, "VGND")]
         if flip:
             devices = [dataclasses.replace(part, drain=part.source, source=part.drain) for part in devices]
-        return netlist.reduce(devices, PORTS + ("C",))
+        return checks.reduce(devices, PORTS + ("C",))
 
     assert stack("A", "B") == stack("A", "B", flip=True)
     assert stack("A", "B") == stack("A", "B", middle=("0a", "0b")) == stack("A", "B", middle=("0b", "z"))
@@ -245,10 +250,10 @@ def test_form_ignores_internal_names_and_order():
         return [device("M0", first, "A", "VGND"), device("M1", second, "A", "VGND"),
                 device("M2", "Y", first, "VGND"), device("M3", "B", second, "VGND")]
 
-    forward = netlist.reduce(circuit("a", "b"), PORTS)
-    assert netlist.reduce(circuit("b", "a"), PORTS) == forward
-    assert netlist.reduce(list(reversed(circuit("b", "a"))), PORTS) == forward
-    assert netlist.reduce(circuit("a", "a"), PORTS) != forward
+    forward = checks.reduce(circuit("a", "b"), PORTS)
+    assert checks.reduce(circuit("b", "a"), PORTS) == forward
+    assert checks.reduce(list(reversed(circuit("b", "a"))), PORTS) == forward
+    assert checks.reduce(circuit("a", "a"), PORTS) != forward
 
 
 def test_gate_node_is_not_merged_away():
@@ -257,48 +262,50 @@ def test_gate_node_is_not_merged_away():
                 device("M1", output, "A", "VPWR", "sky130_fd_pr__pfet_01v8_hvt", bulk="VPB")]
 
     load = [device("M2", "Y", "n", "VGND")]
-    assert netlist.reduce(inverter("n") + load, PORTS) != netlist.reduce(inverter("m") + load, PORTS)
+    assert checks.reduce(inverter("n") + load, PORTS) != checks.reduce(inverter("m") + load, PORTS)
 
 
-def test_width_and_gate_count():
+def test_width_length_and_gate_count():
     base = [device("M0", "Y", "A", "VGND"), device("M1", "Y", "B", "VGND")]
     wider = [device("M0", "Y", "A", "VGND"), device("M1", "Y", "B", "VGND", w=0.42)]
+    longer = [device("M0", "Y", "A", "VGND"), dataclasses.replace(device("M1", "Y", "B", "VGND"), l=0.18)]
     swapped = [device("M0", "Y", "A", "VGND"), device("M1", "Y", "A", "VGND")]
-    assert netlist.reduce(base, PORTS) != netlist.reduce(wider, PORTS)
-    assert netlist.reduce(base, PORTS) != netlist.reduce(swapped, PORTS)
+    assert checks.reduce(base, PORTS) != checks.reduce(wider, PORTS)
+    assert checks.reduce(base, PORTS) != checks.reduce(longer, PORTS)
+    assert checks.reduce(base, PORTS) != checks.reduce(swapped, PORTS)
 
 
 def test_symmetric_nodes_past_the_limit_fail(monkeypatch):
     circuit = [device("M0", "n1", "A", "VGND"), device("M1", "n2", "A", "VGND"),
                device("M2", "Y", "n1", "VGND"), device("M3", "Y", "n2", "VGND")]
-    monkeypatch.setattr(netlist, "MAX_LABELLINGS", 2)
-    assert netlist.reduce(circuit, PORTS)
-    monkeypatch.setattr(netlist, "MAX_LABELLINGS", 1)
-    with pytest.raises(NetlistError, match="too symmetric"):
-        netlist.reduce(circuit, PORTS)
+    monkeypatch.setattr(checks, "MAX_LABELLINGS", 2)
+    assert checks.reduce(circuit, PORTS)
+    monkeypatch.setattr(checks, "MAX_LABELLINGS", 1)
+    with pytest.raises(CheckError, match="too symmetric"):
+        checks.reduce(circuit, PORTS)
 
 
 # check against the kit view
 
 def test_made_up_twin_compares_equal():
-    assert netlist.compare_with_kit(netlist.read_cdl(GOOD, "demo__nand2"), KIT) == []
+    assert checks.compare_with_kit(netlist.read_cdl(GOOD, "demo__nand2"), KIT) == []
 
 
 def test_missing_kit_cell_fails():
     with pytest.raises(NetlistError, match="demo__inv: .*kit.spice"):
-        netlist.compare_with_kit(netlist.read_cdl(GOOD, "demo__inv"), KIT)
+        checks.compare_with_kit(netlist.read_cdl(GOOD, "demo__inv"), KIT)
 
 
 def test_a21oi_2_compares_equal(hd):
     cell = netlist.read_cdl(hd["cdl"], "sky130_fd_sc_hd__a21oi_2")
     assert {device.m for device in cell.devices} == {2}
-    assert netlist.compare_with_kit(cell, hd["spice"]) == []
+    assert checks.compare_with_kit(cell, hd["spice"]) == []
 
 
 @pytest.mark.parametrize("short", TEN)
 def test_every_cell_compares_equal(hd, short):
     cell = netlist.read_cdl(hd["cdl"], f"sky130_fd_sc_hd__{short}")
-    assert netlist.compare_with_kit(cell, hd["spice"]) == []
+    assert checks.compare_with_kit(cell, hd["spice"]) == []
 
 
 def kit_copy(hd, tmp_path, edit):
@@ -322,13 +329,13 @@ def kit_copy(hd, tmp_path, edit):
 ], ids=["width", "gate-in-stack", "gate-across"])
 def test_changed_kit_copy_differs(hd, tmp_path, edit):
     cell = netlist.read_cdl(hd["cdl"], "sky130_fd_sc_hd__a21oi_2")
-    assert netlist.compare_with_kit(cell, kit_copy(hd, tmp_path, edit))
+    assert checks.compare_with_kit(cell, kit_copy(hd, tmp_path, edit))
 
 
 def test_lost_multiplier_differs(hd):
     cell = netlist.read_cdl(hd["cdl"], "sky130_fd_sc_hd__a21oi_2")
     lost = dataclasses.replace(cell, devices=tuple(dataclasses.replace(device, m=1) for device in cell.devices))
-    differences = netlist.compare_with_kit(lost, hd["spice"])
+    differences = checks.compare_with_kit(lost, hd["spice"])
     assert "nfet_01v8 w=0.65 l=0.15: written 3 devices, kit 6" in differences
     assert "pfet_01v8_hvt w=1.0 l=0.15: written 3 devices, kit 6" in differences
 
@@ -337,22 +344,5 @@ def test_check_reads_the_written_text(hd, monkeypatch):
     cell = netlist.read_cdl(hd["cdl"], "sky130_fd_sc_hd__a21oi_2")
     written = netlist.spice_text
     monkeypatch.setattr(netlist, "spice_text", lambda cell: written(cell).replace(" m=", " mult="))
-    assert len(netlist.compare_with_kit(cell, hd["spice"])) == 6
+    assert len(checks.compare_with_kit(cell, hd["spice"])) == 6
 
-
-def test_fault_patch_is_caught(hd, tmp_path):
-    header = PATCH.read_text().splitlines()[0]
-    assert header.startswith("#") and "deliberate test bug" in header.lower()
-
-    (tmp_path / "ogleak").mkdir()
-    shutil.copy(Path(netlist.__file__), tmp_path / "ogleak" / "netlist.py")
-    subprocess.run(["patch", "-p1", "--quiet", "-i", str(PATCH)], cwd=tmp_path, check=True)
-    spec = importlib.util.spec_from_file_location("patched_netlist", tmp_path / "ogleak" / "netlist.py")
-    patched = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(patched)
-
-    cell = patched.read_cdl(hd["cdl"], "sky130_fd_sc_hd__a21oi_2")
-    assert "mult=2" in patched.spice_text(cell)
-    differences = patched.compare_with_kit(cell, hd["spice"])
-    assert len(differences) == 6
-    assert "nfet_01v8 w=0.65 l=0.15: written 3 devices, kit 6" in differences

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ogleak import corners, flow, kit, liberty
+from ogleak import checks, corners, flow, kit
 
 CASES = Path(__file__).parent / "cases" / "second"
 
@@ -25,14 +25,15 @@ def test_nand3_state_against_a_second_deck(tmp_path, monkeypatch):
     """The library's figure for nand3_1 A&B&C at tt_025C_1v80 against a deck of its own.
 
     Every input is tied to the supply inside that deck, and the cell sits in a wrapper,
-    so neither the state encoding nor the session's source names are shared."""
+    so neither the state encoding nor the session's source names are shared. The library
+    is read through the read-back's own units, and 1% tells a factor of 2 or 1000."""
     monkeypatch.chdir(tmp_path)
     corner = corners.Corner("tt", 1.80, 25)
     plan = flow.Plan(build=Path("build/one"), kits=("hd",), cells=("nand3_1",), corners=(corner,), workers=1)
     outcome = flow.characterise(plan, {"run": "second simulation test", "command": "pytest"}, check=False)
     assert not outcome.failures
-    written = liberty.read_leakage(flow.library_path(plan, "hd", corner))["sky130_fd_sc_hd__nand3_1"]
-    state = next(record for record in written if record.when == "A&B&C")
+    written = checks.read_library(flow.library_path(plan, "hd", corner))["sky130_fd_sc_hd__nand3_1"]
+    state = next(record for record in written.states if record.when == "A&B&C")
 
     nwell, supply = second_run(tmp_path / "second", Path("build/netlist/sky130_fd_sc_hd__nand3_1.sp").resolve())
     assert nwell > 1e-12

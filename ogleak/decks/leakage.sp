@@ -2,7 +2,7 @@
 .option scale=1e-6
 .lib "@MODELS@" @PROCESS@
 .include "@NETLIST@"
-.option gmin=1e-16 abstol=1e-16
+.option gmin=@GMIN@ abstol=1e-16
 
 xdut @PORTS@ @CELL@
 @SOURCES@

@@ -40,3 +40,7 @@ X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65
 * a comment breaks the statement
 + m=2
 .ends
+
+.subckt demo__other_parameter A Y VGND VNB
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15 nrd=0.1
+.ends

@@ -65,6 +65,22 @@ MMN0 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15
 RR0 Y A 1k
 .ENDS demo__resistor
 
+.SUBCKT demo__misspelt_sb A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MMN0 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265
++ sbb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
+.ENDS demo__misspelt_sb
+
+.SUBCKT demo__drain_area A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MMN0 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 ad=0.169
+.ENDS demo__drain_area
+
+.SUBCKT demo__fingers A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MMN0 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 nf=2
+.ENDS demo__fingers
+
 .SUBCKT demo__no_ends A VGND VNB VPB VPWR Y
 *.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
 MMN0 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15

@@ -13,3 +13,7 @@ X5 a_2# A Y VNB
 .subckt demo__resistor A B
 R0 A B 1k
 .ends
+
+.subckt demo__fingers A VGND VNB Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u nf=2
+.ends

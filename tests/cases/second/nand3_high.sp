@@ -1,5 +1,5 @@
 * nand3_1 with every input high, one operating point
-.option scale=1e-6 gmin=1e-15 abstol=1e-16
+.option scale=1e-6 gmin=1e-16 abstol=1e-16
 .lib "@MODELS@" tt
 .include "@NETLIST@"
 .temp 25

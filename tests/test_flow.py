@@ -1,0 +1,111 @@
+from pathlib import Path
+
+import pytest
+
+from ogleak import corners, flow, kit, logic, measure, spice
+
+CORNER = corners.Corner("tt", 1.80, 25)
+PROVENANCE = {"run": "flow test", "command": "pytest"}
+
+
+def points(cell, vdd=1.8, temp=25.0, supplied=lambda index: 2e-12 * (index + 1)):
+    made = []
+    for state in logic.states(cell):
+        current = supplied(state.index)
+        branch = {"vvpwr": -current, "vvpb": -1e-13 * (state.index + 1), "vvgnd": current, "vvnb": 1e-13 * (state.index + 1)}
+        branch.update({spice.source_name(pin): 0.0 for pin in cell.inputs})
+        made.append(measure.Point(vdd, temp, state.index, branch))
+    return made
+
+
+@pytest.fixture
+def plan(tmp_path):
+    made = flow.Plan(build=tmp_path / "build", kits=("hd",), cells=("inv_1", "buf_1"), corners=(CORNER,))
+    return made, flow.read_cells(made)
+
+
+def test_failed_session_leaves_no_library_under_its_name(plan):
+    made, cells = plan
+    normal = flow.library_path(made, "hd", CORNER)
+    normal.parent.mkdir(parents=True)
+    normal.write_text("/* an older run */\n")
+    outcome = flow.Outcome()
+    outcome.results["hd", "inv_1", "tt"] = points(cells["hd", "inv_1"])
+    flow.write_libraries(made, cells, outcome, PROVENANCE)
+
+    assert not normal.exists()
+    partial = normal.with_name(normal.name + ".incomplete")
+    assert partial.is_file()
+    assert "/* incomplete: left out buf_1 (its session failed) */" in partial.read_text().splitlines()[:6]
+    assert outcome.failures == ["hd tt_025C_1v80 buf_1: left out, its session failed"]
+
+
+def test_complete_run_removes_the_incomplete_file(plan):
+    made, cells = plan
+    normal = flow.library_path(made, "hd", CORNER)
+    partial = normal.with_name(normal.name + ".incomplete")
+    partial.parent.mkdir(parents=True)
+    partial.write_text("/* an older run */\n")
+    outcome = flow.Outcome()
+    for short in ("inv_1", "buf_1"):
+        outcome.results["hd", short, "tt"] = points(cells["hd", short])
+    flow.write_libraries(made, cells, outcome, PROVENANCE)
+    assert normal.is_file() and not partial.exists() and not outcome.failures
+
+
+def test_state_without_positive_power_is_left_out(plan):
+    made, cells = plan
+    outcome = flow.Outcome()
+    outcome.results["hd", "inv_1", "tt"] = points(cells["hd", "inv_1"], supplied=lambda index: -1e-12 * index)
+    outcome.results["hd", "buf_1", "tt"] = points(cells["hd", "buf_1"])
+    flow.write_libraries(made, cells, outcome, PROVENANCE)
+    assert outcome.failures == ["hd tt_025C_1v80 inv_1: left out, VPWR and VPB deliver no positive power in A"]
+
+
+def test_floor_check_takes_the_states_below_the_floor(plan, monkeypatch):
+    made, cells = plan
+    cold = corners.Corner("tt", 1.80, -40)
+    made.corners = (cold,)
+    outcome = flow.Outcome()
+    tiny = {0: 2e-16, 1: 5e-12}
+    below = points(cells["hd", "inv_1"], temp=-40.0, supplied=lambda index: tiny[index])
+    for point in below:
+        point.branch["vvpb"] = 0.0
+    # a sub-floor state at a temperature that no corner of the plan holds is not judged
+    outcome.results["hd", "inv_1", "tt"] = below + points(cells["hd", "inv_1"], temp=60.0, supplied=lambda index: 1e-16)
+    outcome.results["hd", "buf_1", "tt"] = points(cells["hd", "buf_1"], temp=-40.0)
+    asked = []
+
+    def lower(plan, jobs, outcome, label):
+        asked.extend(jobs)
+        found = {}
+        for key, session in jobs:
+            found[key] = [measure.Point(vdd, temp, state, {"vvpwr": -3e-16, "vvpb": -4e-16})
+                          for vdd, temp, state in session.chosen]
+        return found
+
+    monkeypatch.setattr(flow, "run_sessions", lower)
+    flow.floor_check(made, cells, {("hd", "inv_1"): Path("inv.sp"), ("hd", "buf_1"): Path("buf.sp")}, outcome)
+    assert [(key, session.chosen) for key, session in asked] == [(("hd", "inv_1", "tt"), ((1.8, -40.0, 0),))]
+    assert outcome.failures == []
+
+    def high(plan, jobs, outcome, label):
+        return {key: [measure.Point(vdd, temp, state, {"vvpwr": -2e-15, "vvpb": 0.0})
+                      for vdd, temp, state in session.chosen] for key, session in jobs}
+
+    monkeypatch.setattr(flow, "run_sessions", high)
+    flow.floor_check(made, cells, {("hd", "inv_1"): Path("inv.sp"), ("hd", "buf_1"): Path("buf.sp")}, outcome)
+    assert len(outcome.failures) == 1 and outcome.failures[0].startswith("floor hd inv_1 1.8 V -40 C !A:")
+
+
+def test_chosen_points_run_in_ngspice(tmp_path, monkeypatch):
+    # the deck of the floor check, run once, at the state and corner of a listed sub-floor state
+    monkeypatch.chdir(tmp_path)
+    made = flow.Plan(build=Path("build"), kits=("hd",), cells=("nand2_1",), corners=(corners.Corner("tt", 1.80, -40),))
+    cells = flow.read_cells(made)
+    paths, failures = flow.write_netlists(cells, made.netlists, made.extracted)
+    assert not failures
+    session = spice.PointSession(cells["hd", "nand2_1"], "tt", ((1.8, -40.0, 0),), paths["hd", "nand2_1"])
+    found, ran, notes = spice.simulate(session, spice.Cache(tmp_path / "cache"), tmp_path / "run")
+    assert ran and notes == [] and [point.key for point in found] == [(1.8, -40.0, 0)]
+    assert 0 < found[0].delivered("vvpwr") + found[0].delivered("vvpb") < measure.FLOOR

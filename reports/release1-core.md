@@ -57,3 +57,26 @@ Power of VPWR and VPB together, in pW, read back from the written libraries.
 
 Without junction areas the least state of hd nand3_1 at tt_125C_1v80 read 1.414 pW, 17.5 times
 low (design review S1).
+
+## Run after the repairs
+
+Figures below come from the run `ogleak 0.1.0 run 2026-12-19T22:05:24Z`, started by `make libs`
+on the same 8-core machine with eight workers and an empty run cache, and from the two signoff
+runs after it. The libraries hold the same cells and corners as above.
+
+| figure | value |
+|---|---|
+| ngspice sessions | 66: the 54 leakage sessions and 12 sessions of states below the floor |
+| characterisation wall time | 98 s |
+| read-back | 12 libraries, 549 figures each (`leakage_power`, `pg_current`, `gate_leakage`, `cell_leakage_power`), all equal to the session within 1e-7, worst 0.48 of that bound |
+| states below the floor | 34, all at tt_n40C_1v80 (17 per kit), from 2.9e-16 A to 9.5e-16 A at gmin 1e-16 and from 8.7e-18 A to 3.1e-16 A at gmin 1e-17 |
+| convergence fallbacks | none |
+
+| configuration | verdict | items |
+|---|---|---|
+| `ogleak-hd` | SIGNOFF OPEN | lock 2 of 2, liberty 186 of 192 (einvp_1 absent at six corners), logic 54 of 54, arcs 183 of 188 |
+| `ogleak-hdll` | SIGNOFF OPEN | lock 2 of 2, liberty 186 of 192 (einvp_1 absent at six corners), logic 54 of 54, arcs 191 of 194 |
+
+The eight arcs items that fail are the same leakage states at tt_n40C_1v80. Each stands on
+`signoff/pending` with its own figures at both gmin values and signoff's figure with KLU and
+with SPARSE, and the check of states below the floor stands in for them.
