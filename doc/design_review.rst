@@ -6,7 +6,8 @@ of the plan, by reading only, raised S1 to S5. Each S case was then run in the s
 simulation that shows it, and the figures below come from those runs. The fixes of S1 and S2
 changed the architecture, and one fresh reviewer, given the architecture, the code and these
 documents, then reviewed those two changes with short ngspice, Magic and OpenSTA runs (F1 to
-F11). A part that is not
+F11). The repairs of the first landing (P1 to P10) were reviewed by one more fresh reviewer
+(G1 to G8). A part that is not
 built yet carries its row on ``signoff/pending``, and that row states the rule the part must
 follow.
 
@@ -320,7 +321,7 @@ applied one at a time to a copy of the project, and the named test failed on eac
        and one ``leakage_power`` figure at gmin 1e-16 within 1%.
      - ``tests/test_checks.py::test_wrong_writer_scale_fails``,
        ``test_just_past_the_printed_digits_fails``, ``test_kit_units_by_hand``;
-       ``tests/test_second_simulation.py``; run ``ogleak 0.1.0 run 2026-12-19T22:05:24Z``
+       ``tests/test_second_simulation.py``; run ``ogleak 0.1.0 run 2026-12-19T22:20:02Z``
        (12 libraries, 549 figures each, worst 0.48 of the bound)
    * - P2
      - ngspice 45 reports a fallback that worked (dynamic, true or spice3 gmin stepping, source
@@ -345,8 +346,13 @@ applied one at a time to a copy of the project, and the named test failed on eac
        reference manual says what the Liberty holds for such a state.
      - ``tests/test_checks.py::test_floor_just_past_the_limit``,
        ``test_floor_highest_in_either_order``, ``tests/test_flow.py::test_floor_check_takes_the_states_below_the_floor``,
-       ``test_chosen_points_run_in_ngspice``; run ``ogleak 0.1.0 run 2026-12-19T22:05:24Z``
-       (34 states below the floor, all at tt_n40C_1v80, all below it at gmin 1e-17 too)
+       ``test_chosen_points_run_in_ngspice``; run ``ogleak 0.1.0 run 2026-12-19T22:20:02Z``
+       (34 states below the floor, all at tt_n40C_1v80, all below it at gmin 1e-17 too). The
+       KLU and SPARSE figures were taken by running signoff's own leakage decks of the
+       ``ogleak-hd`` and ``ogleak-hdll`` runs again in a scratch folder, once as signoff ran them and once
+       with ``klu`` replaced by ``sparse`` on their ``.option`` line, in signoff's environment
+       (``SPICE_USERINIT_DIR`` and ``OMP_NUM_THREADS=1``). Those decks belong to signoff and are
+       not committed
    * - P4
      - The CDL reader dropped a parameter it did not know. With ``sbb=0.265`` in place of
        ``sb=0.265`` the netlist check said equal, and the device's off current rose 2.29 times.
@@ -420,3 +426,81 @@ applied one at a time to a copy of the project, and the named test failed on eac
        ``PDK_ROOT``. The probe decks of F1, F3 and S1 are committed with the figures they give,
        and the text above says which figures were not run again.
      - ``tests/cases/probes``
+
+Review of the repairs
+---------------------
+
+The repairs add an own check (states below the floor), make a convergence fallback fail its
+session and change what a failed run leaves behind, so one fresh reviewer, given the
+architecture, the changed project and the run log of ``ogleak 0.1.0 run 2026-12-19T22:05:24Z``,
+reviewed them with short runs in a copy of the project. The reviewer did not run ``make test``,
+``make libs``, signoff or the fault patches, and did not try hdll at the cold corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - G1
+     - At gmin 1e-16 some sessions of the coldest corners need a fallback and now fail. hd ss at
+       1.28 V and -40 C (the shipped corner ss_n40C_1v28, a proof corner) falls back in o21ai_1
+       before state 6, and tt at 1.00 V and -55 C in nand3_1 before state 2. The gmin 1e-17
+       repeats of mux2i_1 and nand3_1 fall back there too.
+     - high
+     - None yet. The failure is the intended result, because a fallback is not a settled point.
+       The deck is to step gmin down itself, each operating point starting from the last, before
+       the proof corners are built. The manual says that such corners fail.
+     - pending ``ogleak:gmin:cold-corners``
+   * - G2
+     - ``ogleak write --ci --kit hd --cell nand3_1`` replaced the four-cell CI library with a
+       one-cell library under the normal name, which ``[[rebuilt]]`` would read.
+     - medium
+     - Runs with ``--cell`` write under ``build/cells``.
+     - ``tests/test_flow.py::test_chosen_cells_go_to_their_own_folder``
+   * - G3
+     - ``write_libraries`` rebound the provenance inside the corner loop, so the "incomplete"
+       comment of one corner went into every later library of the kit, complete ones included.
+     - medium
+     - Each library gets its own copy of the provenance.
+     - ``tests/test_flow.py::test_left_out_cell_is_named_in_its_own_library_alone``
+   * - G4
+     - Reasoned. The cache keeps points and not the log, and its key did not cover the rules
+       that judged the log, so a session cached before fallbacks failed would be reused
+       unjudged.
+     - medium
+     - The key holds a hash of ``ogleak/measure.py`` and ``ogleak/spice.py``.
+     - ``tests/test_spice.py::test_changed_rules_miss_the_cache``
+   * - G5
+     - The floor check printed "pass" when its sessions failed, and nothing tied the ``tool:``
+       rows to states that the check judged. At the CI corners it judges no state.
+     - low
+     - A failed floor session makes the verdict FAIL. ``ogleak run`` reads the pending list and
+       fails when a ``tool:`` row at one of its corners names a state that the check did not
+       find below the floor. With no state to judge the check says so instead of "pass". The
+       points deck runs in ngspice in the unit tests (hd nand2_1, tt 1.80 V, -40 C), so CI
+       exercises it.
+     - ``tests/test_flow.py::test_floor_verdict_counts_failed_sessions_and_rows``,
+       ``test_chosen_points_run_in_ngspice``, ``tests/test_checks.py::test_row_without_a_judged_state_fails``
+   * - G6
+     - The floor check adds model loads beyond one per cell and process: 12 more in the full
+       run, about 10 s each.
+     - low
+     - None yet. The wall time stays small (104 s for the full run on 8 workers), and the
+       repeats can move into the main session once it can choose them itself.
+     - pending ``ogleak:budget:model-loads``
+   * - G7
+     - The manual said that a failed check exits with 2 (it exits with 1), an argument refused
+       by the parser prints the usage line too, and ``--temp -55.0000000001`` printed as -55 C.
+     - low
+     - The manual states each exit code, and refused values print with ten digits.
+     - ``tests/test_cli.py::test_lib_refuses_a_corner_before_simulating``
+   * - G8
+     - The SPARSE figures of the ``tool:`` rows have no deck or log in the project.
+     - low
+     - None. They come from signoff's own decks run again in a scratch folder, which the project does
+       not copy. P3 says how they were taken.
+     - P3

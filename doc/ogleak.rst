@@ -178,7 +178,11 @@ measurement. Either way such a state adds less than 2 fW per instance to a desig
 What can be decided is that the state lies below the floor. Every state whose VPWR and VPB
 current is below 1e-15 A at a written corner is solved again at gmin 1e-17, from
 ``ogleak/decks/points.sp``, and the run fails unless both figures lie below the floor. Each
-such state is printed with both figures.
+such state is printed with both figures. The check stands in for signoff's leakage items of such
+states, where signoff's own figure moves across its factor of 1.35 with the linear solver, and
+those items stand on ``signoff/pending`` as ``tool:`` rows. ``ogleak run`` reads those rows, and
+the run fails when a row at one of its corners names a state that the check did not find below
+the floor at both gmin values.
 
 Liberty
 -------
@@ -249,9 +253,10 @@ Command line
 
    * - command
      - does
-   * - ``ogleak run [--ci]``
+   * - ``ogleak run [--ci] [--kit K] [--cell C]``
      - characterises the built cells at the signed-off corners (``--ci``: the CI sample under
-       ``build/ci``) and runs the own checks
+       ``build/ci``) and runs the own checks. With ``--cell`` the libraries go to
+       ``build/cells``, so that a library of chosen cells never replaces a full one
    * - ``ogleak write [--ci]``
      - the same without the checks
    * - ``ogleak check netlist|readback``
@@ -265,6 +270,11 @@ degrees, because the library's name holds the corner to that resolution. The ran
 against mistyped arguments (18 for 1.8), set around the kits' own corners (1.28 V to 1.95 V,
 -40 C to 100 C). A temperature outside -40 C to 125 C is accepted and marked extrapolated.
 
-A missing ``PDK_ROOT``, a kit file that does not read, a refused argument or a failed check
-ends the command with one line on standard error naming the item and exit code 2. A failed
-run exits with 1.
+A corner inside that range can still fail: at gmin 1e-16 some sessions of the coldest corners
+need a convergence fallback (hd ss at 1.28 V and -40 C, tt at 1.00 V and -55 C), and those
+sessions fail as any other does.
+
+A missing ``PDK_ROOT``, a kit file that does not read or a refused corner ends the command with
+one line on standard error naming the item, and exit code 2. An argument that the parser
+refuses (a supply that is not a number) prints the usage line before its error, also with exit
+code 2. A run or check that finds a failure prints each one and exits with 1.

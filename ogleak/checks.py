@@ -237,6 +237,7 @@ class FloorReport:
     highest: float = 0.0
     highest_item: str = ""
     failures: list = field(default_factory=list)
+    failed: set = field(default_factory=set)
 
 
 def below_floor(figures):
@@ -249,15 +250,44 @@ def below_floor(figures):
     for item, session, lower in figures:
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (session, lower)):
             report.failures.append(f"{item}: current {session!r} or {lower!r} is not a number")
+            report.failed.add(item)
             continue
         report.judged += 1
         top = max(abs(session), abs(lower))
         if top >= report.highest:
             report.highest, report.highest_item = top, item
         if top >= FLOOR:
+            report.failed.add(item)
             report.failures.append(f"{item}: {session:.3e} A at the session's gmin and {lower:.3e} A at the "
                                    f"lower gmin, not both below {FLOOR:.0e} A")
     return report
+
+
+_FLOOR_ROW = re.compile(r"^ogleak-(hd|hdll):arcs:sky130_fd_sc_(hd|hdll)__(\w+)/(\w+)/leakage/(\S+)\s+tool:")
+
+
+def listed_floor_states(text):
+    """(kit, cell, corner, when) of every tool row of the pending list about a leakage state."""
+    listed = []
+    for line in text.splitlines():
+        match = _FLOOR_ROW.match(line)
+        if match:
+            kit_name, library_kit, cell, corner, when = match.groups()
+            if kit_name != library_kit:
+                raise CheckError(f"pending row names kit {kit_name} and library {library_kit}: {line[:80]}")
+            listed.append((kit_name, cell, corner, when))
+    return listed
+
+
+def unbacked_rows(listed, judged, kits, cells, corner_names):
+    """Rows at a corner of this run whose state the floor check did not find below the floor."""
+    failures = []
+    for row in listed:
+        kit_name, cell, corner, when = row
+        if kit_name in kits and cell in cells and corner in corner_names and row not in judged:
+            failures.append(f"pending row {kit_name} {cell} {corner} {when} stands in for a state that the "
+                            f"check of states below the floor did not find below it in this run")
+    return failures
 
 
 # netlist against the kit view

@@ -22,7 +22,8 @@ def provenance(arguments):
 
 
 def plan_from(arguments):
-    build = Path("build/ci") if arguments.ci else Path("build")
+    # chosen cells go to a folder of their own, so that their library never replaces a full one
+    build = Path("build/cells") if arguments.cell else Path("build/ci") if arguments.ci else Path("build")
     cells = tuple(arguments.cell) if arguments.cell else (flow.CI_CELLS if arguments.ci else flow.BUILT_CELLS)
     unknown = [cell for cell in cells if cell not in flow.BUILT_CELLS]
     if unknown:
@@ -53,7 +54,15 @@ def command_run(arguments, check=True):
     details = provenance(arguments)
     flow.say(f"{details['run']}: {len(plan.kits)} kits, {len(plan.cells)} cells, "
              f"{len(plan.corners)} corners, {plan.workers} workers")
-    outcome = flow.characterise(plan, details, check=check)
+    listed = ()
+    if check:
+        pending = Path("signoff/pending")
+        try:
+            listed = checks.listed_floor_states(pending.read_text())
+        except OSError as error:
+            raise checks.CheckError(f"{pending} cannot be read ({error.strerror}), so its rows cannot be "
+                                    f"tied to the check of states below the floor") from None
+    outcome = flow.characterise(plan, details, check=check, listed=listed)
     summary(outcome, plan, plan.build / "reports" / "characterise.md", details)
     flow.say(f"{outcome.sessions} sessions, {outcome.model_loads} model loads, {outcome.seconds:.0f} s")
     for failure in outcome.failures:

@@ -54,12 +54,12 @@ def user_corner(process, vdd, temp):
         raise CornerError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
     low, high = SUPPLY_RANGE
     if not low <= vdd <= high:
-        raise CornerError(f"supply {vdd:g} V lies outside {low:.2f} V to {high:.2f} V")
+        raise CornerError(f"supply {vdd:.10g} V lies outside {low:.2f} V to {high:.2f} V")
     if abs(vdd * 100 - round(vdd * 100)) > 1e-6:
-        raise CornerError(f"supply {vdd:g} V is not a whole number of 10 mV, which the corner name needs")
+        raise CornerError(f"supply {vdd:.10g} V is not a whole number of 10 mV, which the corner name needs")
     low, high = TEMPERATURE_RANGE
     if not low <= temp <= high:
-        raise CornerError(f"temperature {temp:g} C lies outside {low:g} C to {high:g} C")
+        raise CornerError(f"temperature {temp:.10g} C lies outside {low:g} C to {high:g} C")
     if abs(temp - round(temp)) > 1e-9:
-        raise CornerError(f"temperature {temp:g} C is not a whole degree, which the corner name needs")
+        raise CornerError(f"temperature {temp:.10g} C is not a whole degree, which the corner name needs")
     return Corner(process, round(vdd, 2), float(round(temp)))

@@ -172,8 +172,10 @@ def simulate(plan, jobs, outcome):
                                                for kit_name, short, session in jobs], outcome))
 
 
-def floor_check(plan, cells, paths, outcome):
-    """States below the floor, solved again at a tenth of the session's gmin."""
+def floor_check(plan, cells, paths, outcome, listed=()):
+    """States below the floor, solved again at a tenth of the session's gmin.
+
+    listed holds the states of the pending list's tool rows that this check stands in for."""
     chosen = {}
     for (kit_name, short, process), points in outcome.results.items():
         wanted = {(round(corner.vdd, 6), round(corner.temp, 6)) for corner in plan.corners
@@ -186,22 +188,33 @@ def floor_check(plan, cells, paths, outcome):
             for key, points in sorted(chosen.items())]
     lower = run_sessions(plan, jobs, outcome, label="floor")
 
-    figures = []
+    figures, states = [], []
     for (kit_name, short, process), points in lower.items():
         first = {point.key: point for point in outcome.results[kit_name, short, process]}
         names = {state.index: state.when for state in logic.states(cells[kit_name, short])}
         for point in points:
             session = first[point.key]
+            corner = corners.Corner(process, point.vdd, point.temp)
             figures.append((f"{kit_name} {short} {point.vdd:g} V {point.temp:g} C {names[point.state]}",
                             session.delivered("vvpwr") + session.delivered("vvpb"),
                             point.delivered("vvpwr") + point.delivered("vvpb")))
+            states.append((kit_name, short, corner.name, names[point.state]))
     report = checks.below_floor(figures)
     for item, session, lower_current in figures:
         say(f"floor {item}: VPWR and VPB {session:.3e} A at gmin {spice.SESSION_GMIN:g}, "
             f"{lower_current:.3e} A at gmin {spice.FLOOR_GMIN:g}")
-    outcome.failures += [f"floor {line}" for line in report.failures]
-    say(f"floor check: {report.judged} states below {measure.FLOOR:g} A, "
-        f"{'pass' if not report.failures else 'FAIL'}")
+    judged = {state for state, (item, _, _) in zip(states, figures) if item not in report.failed}
+    unbacked = checks.unbacked_rows(listed, judged, plan.kits, plan.cells, {corner.name for corner in plan.corners})
+    for line in unbacked:
+        say(f"FAIL floor {line}")
+    missing = [" ".join(key) for key, _ in jobs if key not in lower]
+    outcome.failures += [f"floor {line}" for line in report.failures + unbacked]
+    if not chosen and not unbacked:
+        say(f"floor check: no state lies below {measure.FLOOR:g} A at these corners, so nothing is judged")
+    else:
+        verdict = "FAIL" if report.failures or unbacked or missing else "pass"
+        failed_sessions = f", {len(missing)} floor sessions failed" if missing else ""
+        say(f"floor check: {report.judged} states below {measure.FLOOR:g} A{failed_sessions}, {verdict}")
 
 
 def cell_data(kit_name, cell, corner, points):
@@ -251,17 +264,17 @@ def write_libraries(plan, cells, outcome, provenance):
             path = library_path(plan, kit_name, corner)
             path.parent.mkdir(parents=True, exist_ok=True)
             partial = path.with_name(path.name + INCOMPLETE)
+            details = dict(provenance)
             if left_out:
                 for short, reason in left_out:
                     outcome.failures.append(f"{kit_name} {corner.name} {short}: left out, {reason}")
                     say(outcome.failures[-1])
                 path.unlink(missing_ok=True)
                 path = partial
-                provenance = dict(provenance, incomplete="left out " + "; ".join(
-                    f"{short} ({reason})" for short, reason in left_out))
+                details["incomplete"] = "left out " + "; ".join(f"{short} ({reason})" for short, reason in left_out)
             else:
                 partial.unlink(missing_ok=True)
-            liberty.write_library(path, kit_name, corner, header, data, provenance)
+            liberty.write_library(path, kit_name, corner, header, data, details)
             outcome.libraries.append((kit_name, corner, path, data))
             say(f"{kit_name} {corner.name}: wrote {path}")
 
@@ -281,7 +294,7 @@ def readback(plan, libraries):
     return failures
 
 
-def characterise(plan, provenance, check=True):
+def characterise(plan, provenance, check=True, listed=()):
     started = time.monotonic()
     outcome = Outcome()
     if check:
@@ -291,7 +304,7 @@ def characterise(plan, provenance, check=True):
     outcome.failures += failures
     simulate(plan, sessions(plan, cells, paths), outcome)
     if check:
-        floor_check(plan, cells, paths, outcome)
+        floor_check(plan, cells, paths, outcome, listed)
     write_libraries(plan, cells, outcome, provenance)
     if check:
         outcome.failures += readback(plan, outcome.libraries)

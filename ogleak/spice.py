@@ -211,6 +211,16 @@ def ngspice_version():
     raise SpiceError(f"ngspice -v printed no version line: {result.stdout[:200]!r}")
 
 
+@lru_cache(maxsize=None)
+def rules_digest():
+    """Hash of the code that runs ngspice and judges its log, so that a cached session
+    passed under older rules is run and judged again."""
+    digest = hashlib.sha256()
+    for module in (measure.__file__, __file__):
+        digest.update(Path(module).read_bytes())
+    return digest.hexdigest()
+
+
 def cache_key(deck, process):
     # the project root is masked so that a copy of the project (signoff's fault runs) reuses the cache
     text = expand_includes(deck).replace(str(Path.cwd().resolve()), "$ROOT")
@@ -218,6 +228,7 @@ def cache_key(deck, process):
     digest.update(text.encode())
     digest.update(ngspice_version().encode())
     digest.update(model_digest(str(kit.model_lib()), process).encode())
+    digest.update(rules_digest().encode())
     return digest.hexdigest()
 
 

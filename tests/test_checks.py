@@ -234,3 +234,28 @@ def test_floor_garbled_figure_fails():
     for bad in (float("nan"), None, "1e-16"):
         report = checks.below_floor([("case", 3e-16, bad)])
         assert len(report.failures) == 1 and report.judged == 0
+
+
+ROWS = """# key  reason
+ogleak-hd:arcs:sky130_fd_sc_hd__nand3_1/tt_n40C_1v80/leakage/!A&!B&!C  tool: below the floor
+ogleak-hdll:arcs:sky130_fd_sc_hdll__nand2_1/tt_n40C_1v80/leakage/!A&!B  tool: below the floor
+ogleak-hd:arcs:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/leakage/!A&!B  a row of another kind
+ogleak:gmin:low-temperature  tool: not a leakage item
+"""
+
+
+def test_listed_floor_states():
+    assert checks.listed_floor_states(ROWS) == [("hd", "nand3_1", "tt_n40C_1v80", "!A&!B&!C"),
+                                               ("hdll", "nand2_1", "tt_n40C_1v80", "!A&!B")]
+    with pytest.raises(checks.CheckError, match="kit hd and library hdll"):
+        checks.listed_floor_states("ogleak-hd:arcs:sky130_fd_sc_hdll__inv_1/tt_n40C_1v80/leakage/!A  tool: x")
+
+
+def test_row_without_a_judged_state_fails():
+    listed = checks.listed_floor_states(ROWS)
+    judged = {("hd", "nand3_1", "tt_n40C_1v80", "!A&!B&!C")}
+    both = (("hd", "hdll"), ("nand3_1", "nand2_1"), {"tt_n40C_1v80"})
+    failures = checks.unbacked_rows(listed, judged, *both)
+    assert len(failures) == 1 and "hdll nand2_1 tt_n40C_1v80 !A&!B" in failures[0]
+    assert checks.unbacked_rows(listed, judged, ("hd",), ("nand3_1", "nand2_1"), {"tt_n40C_1v80"}) == []
+    assert checks.unbacked_rows(listed, set(), *both[:2], {"tt_025C_1v80"}) == []

@@ -40,6 +40,7 @@ def one_line(capsys):
     ("1.80", "12.5", "not a whole degree"),
     ("1.80", "-56", "temperature -56 C lies outside"),
     ("1.80", "176", "temperature 176 C lies outside"),
+    ("1.80", "-55.0001", "temperature -55.0001 C lies outside"),
 ])
 def test_lib_refuses_a_corner_before_simulating(untouched, capsys, vdd, temp, message):
     code = cli.main(["lib", "--kit", "hd", "--process", "tt", "--vdd", vdd, "--temp", temp])

@@ -1,11 +1,17 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from ogleak import corners, flow, kit, logic, measure, spice
+from ogleak import cli, corners, flow, logic, measure, spice
 
 CORNER = corners.Corner("tt", 1.80, 25)
 PROVENANCE = {"run": "flow test", "command": "pytest"}
+
+
+def cli_arguments(words):
+    cell = [words[words.index("--cell") + 1]] if "--cell" in words else None
+    return SimpleNamespace(ci="--ci" in words, cell=cell, kit=None, workers=1)
 
 
 def points(cell, vdd=1.8, temp=25.0, supplied=lambda index: 2e-12 * (index + 1)):
@@ -38,6 +44,26 @@ def test_failed_session_leaves_no_library_under_its_name(plan):
     assert partial.is_file()
     assert "/* incomplete: left out buf_1 (its session failed) */" in partial.read_text().splitlines()[:6]
     assert outcome.failures == ["hd tt_025C_1v80 buf_1: left out, its session failed"]
+
+
+def test_left_out_cell_is_named_in_its_own_library_alone(plan):
+    made, cells = plan
+    made.corners = (CORNER, corners.Corner("ss", 1.60, 125))
+    outcome = flow.Outcome()
+    outcome.results["hd", "inv_1", "tt"] = points(cells["hd", "inv_1"])
+    for short in ("inv_1", "buf_1"):
+        outcome.results["hd", short, "ss"] = points(cells["hd", short], vdd=1.6, temp=125.0)
+    flow.write_libraries(made, cells, outcome, PROVENANCE)
+    complete = flow.library_path(made, "hd", made.corners[1])
+    assert complete.is_file() and "incomplete" not in complete.read_text()
+    assert outcome.failures == ["hd tt_025C_1v80 buf_1: left out, its session failed"]
+
+
+def test_chosen_cells_go_to_their_own_folder():
+    for words, folder in ((["run", "--cell", "inv_1"], "build/cells"), (["run", "--ci", "--cell", "inv_1"], "build/cells"),
+                          (["run", "--ci"], "build/ci"), (["run"], "build")):
+        arguments = cli_arguments(words)
+        assert cli.plan_from(arguments).build == Path(folder)
 
 
 def test_complete_run_removes_the_incomplete_file(plan):
@@ -109,3 +135,21 @@ def test_chosen_points_run_in_ngspice(tmp_path, monkeypatch):
     found, ran, notes = spice.simulate(session, spice.Cache(tmp_path / "cache"), tmp_path / "run")
     assert ran and notes == [] and [point.key for point in found] == [(1.8, -40.0, 0)]
     assert 0 < found[0].delivered("vvpwr") + found[0].delivered("vvpb") < measure.FLOOR
+
+
+def test_floor_verdict_counts_failed_sessions_and_rows(plan, monkeypatch, capsys):
+    made, cells = plan
+    made.corners = (corners.Corner("tt", 1.80, -40),)
+    outcome = flow.Outcome()
+    below = points(cells["hd", "inv_1"], temp=-40.0, supplied=lambda index: 2e-16)
+    for point in below:
+        point.branch["vvpb"] = 0.0
+    outcome.results["hd", "inv_1", "tt"] = below
+    outcome.results["hd", "buf_1", "tt"] = points(cells["hd", "buf_1"], temp=-40.0)
+    monkeypatch.setattr(flow, "run_sessions", lambda plan, jobs, outcome, label: {})
+    listed = [("hd", "inv_1", "tt_n40C_1v80", "!A")]
+    flow.floor_check(made, cells, {("hd", "inv_1"): Path("inv.sp")}, outcome, listed)
+    printed = capsys.readouterr().out
+    assert "1 floor sessions failed, FAIL" in printed
+    assert outcome.failures == ["floor pending row hd inv_1 tt_n40C_1v80 !A stands in for a state that the "
+                                "check of states below the floor did not find below it in this run"]

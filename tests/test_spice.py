@@ -131,6 +131,16 @@ def test_netlist_change_misses_the_cache(tmp_path, netlist, fake_ngspice):
     assert ran and len(calls) == 2
 
 
+def test_changed_rules_miss_the_cache(tmp_path, netlist, fake_ngspice, monkeypatch):
+    calls, current = fake_ngspice
+    current["session"] = session(netlist)
+    cache = spice.Cache(tmp_path / "cache")
+    spice.simulate(current["session"], cache, tmp_path / "run")
+    monkeypatch.setattr(spice, "rules_digest", lambda: "rules of another parser")
+    points, ran, notes = spice.simulate(current["session"], cache, tmp_path / "run")
+    assert ran and len(calls) == 2
+
+
 def test_failed_settling_is_not_cached(tmp_path, netlist, monkeypatch):
     this = session(netlist)
     log = canned_log(this)

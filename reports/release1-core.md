@@ -60,14 +60,14 @@ low (design review S1).
 
 ## Run after the repairs
 
-Figures below come from the run `ogleak 0.1.0 run 2026-12-19T22:05:24Z`, started by `make libs`
-on the same 8-core machine with eight workers and an empty run cache, and from the two signoff
+Figures below come from the run `ogleak 0.1.0 run 2026-12-19T22:20:02Z`, started by `make libs`
+on the same 8-core machine with eight workers, every session run afresh because the cache key now holds the rules that judge a log, and from the two signoff
 runs after it. The libraries hold the same cells and corners as above.
 
 | figure | value |
 |---|---|
 | ngspice sessions | 66: the 54 leakage sessions and 12 sessions of states below the floor |
-| characterisation wall time | 98 s |
+| characterisation wall time | 104 s |
 | read-back | 12 libraries, 549 figures each (`leakage_power`, `pg_current`, `gate_leakage`, `cell_leakage_power`), all equal to the session within 1e-7, worst 0.48 of that bound |
 | states below the floor | 34, all at tt_n40C_1v80 (17 per kit), from 2.9e-16 A to 9.5e-16 A at gmin 1e-16 and from 8.7e-18 A to 3.1e-16 A at gmin 1e-17 |
 | convergence fallbacks | none |
