@@ -7,7 +7,8 @@ simulation that shows it, and the figures below come from those runs. The fixes 
 changed the architecture, and one fresh reviewer, given the architecture, the code and these
 documents, then reviewed those two changes with short ngspice, Magic and OpenSTA runs (F1 to
 F11). The repairs of the first landing (P1 to P10) were reviewed by one more fresh reviewer
-(G1 to G8). A part that is not
+(G1 to G8). The timing tables of R1.2 were reviewed by one more fresh reviewer, given the
+architecture, the manual and the code, with short ngspice runs in pipe mode (T1 to T7). A part that is not
 built yet carries its row on ``signoff/pending``, and that row states the rule the part must
 follow.
 
@@ -43,9 +44,12 @@ First review and probes
    * - R4
      - hdll slews would read 25% short without ``slew_derate_from_library`` 0.75.
      - high
-     - The header carries the kit's derate. The slew scaling comes with the timing tables.
-     - ``tests/test_liberty.py::test_kit_derate_reaches_written_header``; pending
-       ``ogleak:timing:tables``
+     - The header carries the kit's derate. An index slew s drives a ramp whose 20% to 80% time is
+       d times s, and a measured 20% to 80% time t is written as t divided by d.
+     - ``tests/test_liberty.py::test_kit_derate_reaches_written_header``,
+       ``tests/test_timing.py::test_thresholds_ramp_and_written``,
+       ``tests/test_timing_second.py::test_hdll_inv_1_transition_is_derated``; signoff's arcs and
+       reference checks on the hdll libraries (reports/release1-tables.md)
    * - R5
      - ``report_power`` counts only VPWR groups, and the design-power check compared it with a total
        holding VPB.
@@ -78,8 +82,10 @@ First review and probes
    * - R10
      - The full run needed about 28,000 transients.
      - high
-     - Scaled windows and a reported transient count.
-     - pending ``ogleak:timing:budget``
+     - Windows and steps scaled from the nearest point measured, grids refined once per kit, cell and
+       process, and the transient count and mean time reported by every run.
+     - ``tests/test_timing.py::test_runner_retries_with_a_longer_window``; the full run in
+       reports/release1-tables.md
    * - R11
      - The CI sample had no inverter or buffer for ABC.
      - high
@@ -504,3 +510,80 @@ reviewed them with short runs in a copy of the project. The reviewer did not run
      - None. They come from signoff's own decks run again in a scratch folder, which the project does
        not copy. P3 says how they were taken.
      - P3
+
+Review of the timing tables
+---------------------------
+
+The reviewer read the architecture sections on the session deck, Liberty, timing tables and budgets,
+R4 and R10, the manual sections Timing tables and Liberty, and ``ogleak/timing.py``,
+``ogleak/decks/edge.sp``, ``ogleak/decks/leakage.sp``, ``ogleak/spice.py``, ``ogleak/measure.py``,
+``ogleak/flow.py``, ``ogleak/liberty.py`` and ``ogleak/cli.py``, and ran short ngspice probes one at
+a time. The reviewer did not read signoff's rules for senses and did not review the three-state arcs,
+which are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T1
+     - mux2i_1 pin S took each entry from the side state with the largest delay, across both senses.
+       Where S rise and S fall cross (hd, tt 25 C, 17.2 fF: 430.1 ps and 430.2 ps at 1.365 ns), the
+       transition table stepped from 155 ps to 324 ps, so no grid met the between-point bound and hd
+       mux2i_1 lost its tt tables.
+     - high
+     - Cases are grouped by sense, so pin S gets a negative_unate and a positive_unate timing group,
+       as the kit writes it. Within a group each delay and each transition entry is the largest over
+       the side states, taken separately.
+     - ``tests/test_timing.py``, ``tests/test_timing_liberty.py`` (T1 cases); hd and hdll mux2i_1
+       in reports/release1-tables.md
+   * - T2
+     - A deck that fails to load skips its ``.control`` block, so pipe mode waited 900 s for a mark
+       that never came and then named no ngspice error.
+     - medium
+     - ``source deck.sp`` is followed by a mark of its own, and a log without the end of the
+       operating points fails at once with the ngspice error lines quoted.
+     - ``tests/test_timing_session.py`` (T2 case)
+   * - T3
+     - A SpiceError or TimingError during the transients failed the whole session, so the cell lost
+       operating points that had passed their checks.
+     - medium
+     - The operating points stand, the timing records "transients stopped" with the error, and the
+       session is not cached.
+     - ``tests/test_timing_session.py`` (T3 case)
+   * - T4
+     - A pending row excused any reason for leaving a cell out, a state without positive power among
+       them, and excused inv_1, buf_1 and nand2_1, without which a library cannot be mapped.
+     - medium
+     - A row excuses only a failed transient measurement or grid, and never a mapping cell.
+     - ``tests/test_timing_liberty.py`` (T4 cases)
+   * - T5
+     - ngspice reported "Timestep too small" at the stop itself (3 of 9,991 transients), so the block
+       failed and ran again. With the stop on a whole number of steps the full run of
+       2026-12-19T23:43:06Z still lost hd a21oi_2 at tt_n40C_1v80 this way, in all four windows of one
+       point, and 900 windows of that arc in a sweep of step and stop failed so at the stop in 1 of 300
+       whichever way the stop was rounded.
+     - medium
+     - The stop stays a whole number of steps, printed with twelve digits. A "Timestep too small"
+       whose time lies within one step of the stop, and the abort line after it, pass, because every
+       point of the window has been solved. Any other such report fails the arc.
+     - ``tests/test_timing.py`` (T5 case and
+       ``test_step_too_small_passes_only_at_the_end_of_the_window``)
+   * - T6
+     - At a user corner far below the signed-off supplies (hd nor3_1, ss, 1.10 V, -55 C) the 20 fF
+       probe transition is 16.7 ns, beyond the window's three retries, and a line through the probes
+       can put the top load at or below zero.
+     - low
+     - A top load not above 4 fF fails the cell by name. The window keeps its limit by count, so
+       such a corner fails its cells by name rather than running on.
+     - ``tests/test_timing.py`` (T6 case)
+   * - T7
+     - The cache key left out ``ogleak/logic.py``, which gives the side states, and the kit's spinit,
+       and the run summary added the transients of cached sessions to the run's own.
+     - low
+     - Both are hashed, and the summary reports transients run apart from those of cached sessions.
+     - ``tests/test_timing_session.py`` (T7 cases)

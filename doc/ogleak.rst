@@ -21,9 +21,9 @@ Data flow
      - CDL, kit SPICE view (hd), LEF, GDS, shipped Liberty header
      - ``build/netlist/CELL.sp`` with junction areas
    * - simulate
-     - ``ogleak.spice``, ``ogleak.measure``
-     - netlists, corner list, ``ogleak/decks/leakage.sp``
-     - per-state source currents in ``build/cache``
+     - ``ogleak.spice``, ``ogleak.measure``, ``ogleak.timing``
+     - netlists, corner list, ``ogleak/decks/leakage.sp``, ``ogleak/decks/edge.sp``
+     - per-state source currents, NLDM tables and pin capacitances in ``build/cache``
    * - write
      - ``ogleak.liberty``
      - currents, header, area, function
@@ -37,7 +37,8 @@ Cells and corners
 -----------------
 
 The written libraries hold inv_1, buf_1, nand2_1, nor2_1, nand3_1, nor3_1, a21oi_2, o21ai_1
-and mux2i_1 of both kits. einvp_1 is not built yet. The CI sample holds inv_1, buf_1, nand2_1
+and mux2i_1 of both kits, each with its leakage, pin capacitances and NLDM delay and transition
+tables. einvp_1 is not built yet. The CI sample holds inv_1, buf_1, nand2_1
 and nand3_1 at tt_025C_1v80 and ff_125C_1v95.
 
 .. list-table::
@@ -161,7 +162,78 @@ A session that fails a check leaves its cell out of the libraries and fails the 
 sessions are cached in ``build/cache`` under the hash of the deck with its includes expanded,
 the ngspice version line and a digest of every model file that the process section reaches.
 An entry that does not parse or fails its own hash is run again, and the run log says so.
-Each worker runs in its own folder under ``build/runs``.
+Each worker runs in its own folder under ``runs`` of the build folder (``build/runs``,
+``build/ci/runs``).
+
+Timing tables
+-------------
+
+The tables come from the same ngspice process as the operating points. A session whose cell is
+timed runs ngspice in pipe mode: the deck from ``ogleak/decks/leakage.sp`` is sourced, its
+``.control`` block solves every operating point, and ogleak then sends one transient at a time,
+rendered from ``ogleak/decks/edge.sp``, and reads its measurements before it chooses the next.
+The models are loaded once per kit, cell and process.
+
+The input is a straight ramp. An index slew s stands for a 20% to 80% time of d times s, where d
+is the header's ``slew_derate_from_library`` (1.0 for hd, 0.75 for hdll), so the full ramp lasts
+d times s divided by 0.6. Delay runs from the 50% point of the input to the 50% point of the
+output, and a measured 20% to 80% output time t is written as t divided by d. The thresholds are
+those of the written header. The load is a capacitor from the output to ground.
+
+An arc edge is an input edge, with the other inputs held at levels that let it move the output.
+The side states come from the same switch-level evaluation as the function. The edges of a pin
+are grouped by sense, and each group is written as one ``timing`` group. A pin whose side states
+give both senses (mux2i_1 pin S) therefore gets a ``negative_unate`` and a ``positive_unate``
+group, as the kits write it, so that no entry jumps between side states of opposite sense where
+their delays cross. Where several side states give the same output edge within a group (mux2i_1
+pin A0 with A1 low or high), each delay entry is the largest delay and each transition entry the
+largest transition over those side states, taken apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - choice
+   * - slews
+     - 7 points, geometric from 8 ps to 1.6 ns
+   * - loads
+     - 7 points, geometric from 0.4 fF to the load at which the weakest edge's written transition
+       reaches 1.5 ns, taken on a straight line through probe loads of 20 fF and 60 fF at 100 ps
+   * - between-point error
+     - at the centre of every interval, the table's bilinear value against ngspice, at most 5% or
+       2 ps
+   * - added points
+     - an interval whose centre misses is halved along each axis whose own midpoints miss too, or
+       along both where only the centre misses; at most 3 rounds and 13 points per axis
+   * - window
+     - the ramp plus twice the expected delay and output edge plus 20 ps, the expected figures
+       scaled from the nearest point already measured; a transient whose measurement fails runs
+       again in a window three times as long, at most three times
+   * - step
+     - the shorter of the ramp and the expected output edge divided by 100, at least 0.05 ps and
+       at most one 20,000th of the window, with the window a whole number of steps
+   * - capacitance
+     - charge that the input source delivers over the whole window, divided by the supply, at an
+       index slew of 100 ps and the lightest load; the largest over the pin's side states, per edge
+
+ngspice can stop a transient on a step of about 1e-24 s as it lands on the stop time, reporting
+"Timestep too small". Such a report passes when its time lies within one step of the stop, because
+the window is then solved to its end. Every other error line, warning or convergence note in a
+transient's output fails that transient.
+
+The grid is chosen, and its between-point error measured, once per kit, cell and process, at the
+first corner of that process in the run (tt_025C_1v80, ss_125C_1v60, ff_125C_1v95). The same grid
+is used at every corner of that process.
+
+A measurement that fails after its retries, or a grid that cannot meet the between-point bound,
+is confined to its cell: the arc is named in the run log, the operating points of the session
+stand, and the cell is left out of the library of that corner (of every corner of the process
+where the grid failed). The run passes only when ``signoff/pending`` holds the row
+``CONFIGURATION-KIT:liberty:CELL/CORNER/present`` for it, with ``ci`` for the CI sample and
+``ogleak`` for the full run. Such a row never excuses inv_1, buf_1 or nand2_1, because a library
+without them cannot be mapped, nor a session whose ngspice process stopped during the transients.
+Such a session keeps its operating points, is not cached, and fails the run. The cache key also
+hashes ``ogleak.timing``, ``ogleak.logic``, the edge template and the kit's spinit.
 
 States below the floor
 ----------------------
@@ -202,15 +274,35 @@ carries its area from the kit LEF, the four pg pins and, per state:
      - ``pg_current`` of VPWR, VGND, VPB and VNB (positive into the cell) and ``gate_leakage`` of
        every input
 
+and per pin and arc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group or attribute
+     - content
+   * - ``lu_table_template``
+     - ``grid_CELL`` with ``input_net_transition`` and ``total_output_net_capacitance`` and the
+       cell's own grid, one per timed cell
+   * - input ``pin``
+     - ``capacitance`` (the mean of both edges), with ``rise_capacitance`` and
+       ``fall_capacitance`` where they differ in the printed digits
+   * - output ``pin``
+     - ``max_capacitance`` (the heaviest load of the grid) and one ``timing`` group per related
+       pin with ``timing_sense``, ``timing_type : combinational``, ``cell_rise``, ``cell_fall``,
+       ``rise_transition`` and ``fall_transition``
+
 The VPB power goes into the VPWR group because OpenSTA 3.1.0 ``report_power`` counts only groups
 related to the primary power pin. OpenSTA also replaces a group of zero or less with
 ``cell_leakage_power``, so a state whose VPWR and VPB power is not positive leaves its cell out of
 the library and fails the run. ``cell_leakage_power`` is the mean over states of the power of all
 sources.
 
-A library from which a cell is left out (its session failed, or a state has no positive VPWR and
-VPB power) is written as ``LIBRARY.lib.incomplete``, with the left-out cells named in its first
-comments, and a file under the normal name is removed. The run fails.
+A library from which a cell is left out (its session failed, a state has no positive VPWR and
+VPB power, or a transient measurement failed) is written as ``LIBRARY.lib.incomplete``, with the
+left-out cells named in its first comments, and a file under the normal name is removed. The run
+fails. A cell left out on a row of ``signoff/pending`` (section Timing tables) leaves the library
+under its normal name, with the cell named in a first comment.
 
 Own checks
 ----------

@@ -279,6 +279,23 @@ def listed_floor_states(text):
     return listed
 
 
+_LEFT_OUT_ROW = re.compile(r"^(ci|ogleak)-(hd|hdll):liberty:sky130_fd_sc_(hd|hdll)__(\w+)/(\w+)/present\s+\S")
+
+
+def listed_left_out(text, configuration):
+    """(kit, cell, corner) of every row of the pending list that leaves a cell out of a library
+    of the signoff configurations named configuration-KIT."""
+    listed = set()
+    for line in text.splitlines():
+        match = _LEFT_OUT_ROW.match(line)
+        if match and match.group(1) == configuration:
+            _, kit_name, library_kit, cell, corner = match.groups()
+            if kit_name != library_kit:
+                raise CheckError(f"pending row names kit {kit_name} and library {library_kit}: {line[:80]}")
+            listed.add((kit_name, cell, corner))
+    return listed
+
+
 def unbacked_rows(listed, judged, kits, cells, corner_names):
     """Rows at a corner of this run whose state the floor check did not find below the floor."""
     failures = []

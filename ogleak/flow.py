@@ -4,12 +4,16 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ogleak import checks, corners, junctions, kit, liberty, logic, measure, netlist, spice
+from ogleak import checks, corners, junctions, kit, liberty, logic, measure, netlist, spice, timing
 
 ALL_CELLS = ("nand3_1", "nor3_1", "a21oi_2", "o21ai_1", "mux2i_1", "einvp_1",
              "inv_1", "buf_1", "nand2_1", "nor2_1")
 BUILT_CELLS = ("inv_1", "buf_1", "nand2_1", "nor2_1", "nand3_1", "nor3_1", "a21oi_2", "o21ai_1", "mux2i_1")
 CI_CELLS = ("inv_1", "buf_1", "nand2_1", "nand3_1")
+TIMED_CELLS = BUILT_CELLS
+
+# a library without these cannot be mapped, so a pending row never excuses leaving one out
+MAPPING_CELLS = ("inv_1", "buf_1", "nand2_1")
 
 
 @dataclass
@@ -19,6 +23,8 @@ class Plan:
     cells: tuple = BUILT_CELLS
     corners: tuple = corners.SIGNED_OFF
     workers: int = 1
+    configuration: str = None
+    left_out: frozenset = frozenset()
 
     @property
     def netlists(self):
@@ -41,6 +47,9 @@ class Outcome:
     libraries: list = field(default_factory=list)
     failures: list = field(default_factory=list)
     results: dict = field(default_factory=dict)
+    timing: dict = field(default_factory=dict)
+    fresh: set = field(default_factory=set)
+    listed: list = field(default_factory=list)
 
 
 def say(text):
@@ -105,16 +114,21 @@ def netlist_check(folder, extracted):
 
 
 def sessions(plan, cells, paths):
+    """One session per kit, cell and process; the first corner of a process in the plan is
+    the one at which its grids are chosen."""
     jobs = []
+    thresholds = {kit_name: timing.Thresholds.from_header(kit.read_header(kit_name)) for kit_name in plan.kits}
     for process in corners.PROCESSES:
         chosen = [corner for corner in plan.corners if corner.process == process]
         if not chosen:
             continue
         supplies = tuple(sorted({corner.vdd for corner in chosen}))
         temperatures = tuple(sorted({corner.temp for corner in chosen}))
+        timed = tuple((corner.vdd, corner.temp) for corner in chosen)
         for (kit_name, short), cell in cells.items():
-            jobs.append((kit_name, short, spice.Session(cell, process, supplies, temperatures,
-                                                         paths[kit_name, short])))
+            jobs.append((kit_name, short, spice.Session(
+                cell, process, supplies, temperatures, paths[kit_name, short],
+                timed=timed if short in TIMED_CELLS else (), thresholds=thresholds[kit_name])))
     return jobs
 
 
@@ -129,19 +143,22 @@ def _start_worker(queue):
 def _run(session, cache_folder):
     started = time.monotonic()
     try:
-        points, ran, notes = spice.simulate(session, spice.Cache(cache_folder), _worker_folder)
+        points, ran, notes, cell_timing = spice.simulate(session, spice.Cache(cache_folder), _worker_folder)
     except Exception as error:
-        return None, False, [], f"{type(error).__name__}: {error}", 0.0
-    return points, ran, notes, None, time.monotonic() - started
+        return None, False, [], f"{type(error).__name__}: {error}", 0.0, None
+    return points, ran, notes, None, time.monotonic() - started, cell_timing
 
 
 def run_sessions(plan, jobs, outcome, label="session"):
-    """Runs (key, session) jobs on the worker pool and returns the points of those that passed."""
+    """Runs (key, session) jobs on the worker pool and returns the points of those that passed.
+
+    The timing of a session that times its cell goes to outcome.timing under the same key."""
     results = {}
     if not jobs:
         return results
     cache_folder = Path("build/cache")
-    runs = Path("build/runs")
+    # a folder per plan, so that the CI sample and a full run may run side by side
+    runs = plan.build / "runs"
     workers = max(1, min(plan.workers, len(jobs)))
     context = multiprocessing.get_context("fork")
     queue = context.Queue()
@@ -151,7 +168,7 @@ def run_sessions(plan, jobs, outcome, label="session"):
                              initargs=(queue,)) as pool:
         futures = [pool.submit(_run, session, cache_folder) for _, session in jobs]
         for done, ((key, session), future) in enumerate(zip(jobs, futures), 1):
-            points, ran, notes, error, seconds = future.result()
+            points, ran, notes, error, seconds, cell_timing = future.result()
             name = " ".join(str(part) for part in key)
             outcome.sessions += 1
             for note in notes:
@@ -163,7 +180,16 @@ def run_sessions(plan, jobs, outcome, label="session"):
             outcome.model_loads += ran
             results[key] = points
             source = f"ngspice {seconds:.1f} s" if ran else "cache"
-            say(f"[{done}/{len(jobs)}] {label} {name}: {len(points)} points from {source}")
+            tables = ""
+            if cell_timing is not None:
+                outcome.timing[key] = cell_timing
+                if ran:
+                    outcome.fresh.add(key)
+                tables = (f", {cell_timing.transients} transients on a {len(cell_timing.grid.slews)} by "
+                          f"{len(cell_timing.grid.loads)} grid")
+                for failure in cell_timing.failures:
+                    say(f"[{done}/{len(jobs)}] {label} {name}: arc failed, {failure}")
+            say(f"[{done}/{len(jobs)}] {label} {name}: {len(points)} points{tables} from {source}")
     return results
 
 
@@ -217,7 +243,16 @@ def floor_check(plan, cells, paths, outcome, listed=()):
         say(f"floor check: {report.judged} states below {measure.FLOOR:g} A{failed_sessions}, {verdict}")
 
 
-def cell_data(kit_name, cell, corner, points):
+def corner_timing(cell_timing, corner):
+    """The tables of one corner, or the reason why there are none."""
+    for item in cell_timing.corners:
+        if (round(item.vdd, 6), round(item.temp, 6)) == (round(corner.vdd, 6), round(corner.temp, 6)):
+            return item, None
+    reasons = [failure for failure in cell_timing.failures]
+    return None, "; ".join(reasons) or f"no tables at {corner.name}"
+
+
+def cell_data(kit_name, cell, corner, points, cell_timing=None):
     by_key = {point.key: point for point in points}
     functions, three_state = logic.functions(cell)
     states = []
@@ -228,9 +263,13 @@ def cell_data(kit_name, cell, corner, points):
         currents = {pin: point.delivered(spice.source_name(pin)) for pin in kit.POWER_PINS}
         currents.update({pin: point.delivered(spice.source_name(pin)) for pin in cell.inputs})
         states.append(liberty.StateData(state.when, currents))
-    return liberty.CellData(name=cell.name, area=kit.cell_area(kit_name, cell.name),
+    data = liberty.CellData(name=cell.name, area=kit.cell_area(kit_name, cell.name),
                             inputs=list(cell.inputs), outputs=list(cell.outputs),
                             functions=functions, three_state=three_state, states=states)
+    if cell_timing is not None:
+        data.grid = cell_timing.grid
+        data.timing, _ = corner_timing(cell_timing, corner)
+    return data
 
 
 INCOMPLETE = ".incomplete"
@@ -248,14 +287,25 @@ def write_libraries(plan, cells, outcome, provenance):
             for short in plan.cells:
                 points = outcome.results.get((kit_name, short, corner.process))
                 if points is None:
-                    left_out.append((short, "its session failed"))
+                    left_out.append((short, "its session failed", False))
                     continue
-                data.append(cell_data(kit_name, cells[kit_name, short], corner, points))
+                cell_timing = outcome.timing.get((kit_name, short, corner.process))
+                if short in TIMED_CELLS:
+                    if cell_timing is None:
+                        left_out.append((short, "its session gave no tables", False))
+                        continue
+                    _, reason = corner_timing(cell_timing, corner)
+                    if reason:
+                        # a session whose ngspice stopped is a fault of the run, never a listed miss
+                        stopped = any(failure.startswith(spice.STOPPED) for failure in cell_timing.failures)
+                        left_out.append((short, f"a transient measurement failed: {reason}", not stopped))
+                        continue
+                data.append(cell_data(kit_name, cells[kit_name, short], corner, points, cell_timing))
                 drawn = [state.when for state in data[-1].states
                          if not state.currents["VPWR"] + state.currents["VPB"] > 0]
                 if drawn:
                     data.pop()
-                    left_out.append((short, f"VPWR and VPB deliver no positive power in {', '.join(drawn)}"))
+                    left_out.append((short, f"VPWR and VPB deliver no positive power in {', '.join(drawn)}", False))
                     continue
                 say(f"{kit_name} {corner.name} {short}: {len(data[-1].states)} states")
 
@@ -265,13 +315,25 @@ def write_libraries(plan, cells, outcome, provenance):
             path.parent.mkdir(parents=True, exist_ok=True)
             partial = path.with_name(path.name + INCOMPLETE)
             details = dict(provenance)
-            if left_out:
-                for short, reason in left_out:
-                    outcome.failures.append(f"{kit_name} {corner.name} {short}: left out, {reason}")
-                    say(outcome.failures[-1])
+            # a cell left out on a row of the pending list leaves the library complete as planned
+            unlisted = []
+            for short, reason, excusable in left_out:
+                listed = (kit_name, short, corner.name) in plan.left_out
+                if listed and excusable and short not in MAPPING_CELLS:
+                    outcome.listed.append(f"{kit_name} {corner.name} {short}: left out and listed, {reason}")
+                    say(outcome.listed[-1])
+                    continue
+                if listed and excusable:
+                    reason += ", and a library without it cannot be mapped"
+                unlisted.append((short, reason))
+                outcome.failures.append(f"{kit_name} {corner.name} {short}: left out, {reason}")
+                say(outcome.failures[-1])
+            if left_out and not unlisted:
+                details["left out"] = "; ".join(f"{short} (on the pending list)" for short, _, _ in left_out)
+            if unlisted:
                 path.unlink(missing_ok=True)
                 path = partial
-                details["incomplete"] = "left out " + "; ".join(f"{short} ({reason})" for short, reason in left_out)
+                details["incomplete"] = "left out " + "; ".join(f"{short} ({reason})" for short, reason in unlisted)
             else:
                 partial.unlink(missing_ok=True)
             liberty.write_library(path, kit_name, corner, header, data, details)
@@ -322,7 +384,8 @@ def readback_only(plan):
     libraries = []
     for kit_name in plan.kits:
         for corner in plan.corners:
-            data = [cell_data(kit_name, cells[kit_name, short], corner, outcome.results[kit_name, short, corner.process])
+            data = [cell_data(kit_name, cells[kit_name, short], corner, outcome.results[kit_name, short, corner.process],
+                              outcome.timing.get((kit_name, short, corner.process)))
                     for short in plan.cells if (kit_name, short, corner.process) in outcome.results]
             libraries.append((kit_name, corner, library_path(plan, kit_name, corner), data))
     return outcome.failures + readback(plan, libraries)

@@ -28,6 +28,8 @@ class CellData:
     functions: dict[str, str]
     three_state: dict[str, str]
     states: list[StateData]
+    grid: object = None
+    timing: object = None
 
 
 def number(value):
@@ -146,18 +148,81 @@ def _pg_pin(pin):
     return Group("pg_pin", [quoted(pin)], attributes)
 
 
-def _pin(cell, name):
+def load_scale(header):
+    value, name = header.capacitive_load_unit
+    prefix = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}.get(str(name).lower())
+    if prefix is None:
+        raise LibertyError(f"capacitive_load_unit {name!r} is not understood")
+    return value * prefix
+
+
+def template_name(cell):
+    return "grid_" + cell.name.split("__")[-1]
+
+
+def template_group(cell, header):
+    time_scale = kit.unit_scale(header.time_unit, "s")
+    return Group("lu_table_template", [quoted(template_name(cell))], [
+        Attribute("variable_1", quoted("input_net_transition")),
+        Attribute("variable_2", quoted("total_output_net_capacitance")),
+        Attribute("index_1", [quoted(", ".join(number(slew / time_scale) for slew in cell.grid.slews))]),
+        Attribute("index_2", [quoted(", ".join(number(load / load_scale(header)) for load in cell.grid.loads))]),
+    ])
+
+
+def _values(rows, scale):
+    return Attribute("values", [quoted(", ".join(number(value / scale) for value in row)) for row in rows])
+
+
+def timing_groups(cell, output, header):
+    """One timing group per related pin and sense, in pin order, negative_unate first."""
+    time_scale = kit.unit_scale(header.time_unit, "s")
+    groups = []
+    for pin in cell.inputs:
+        for sense in ("negative_unate", "positive_unate"):
+            tables = {table.edge: table for table in cell.timing.tables
+                      if (table.pin, table.output, table.sense) == (pin, output, sense)}
+            if not tables:
+                continue
+            tabled = []
+            for edge in ("rise", "fall"):
+                if edge in tables:
+                    tabled.append(Group(f"cell_{edge}", [quoted(template_name(cell))],
+                                        [_values(tables[edge].delay, time_scale)]))
+                    tabled.append(Group(f"{edge}_transition", [quoted(template_name(cell))],
+                                        [_values(tables[edge].transition, time_scale)]))
+            groups.append(Group("timing", [], [
+                Attribute("related_pin", quoted(pin)),
+                Attribute("timing_sense", quoted(sense)),
+                Attribute("timing_type", quoted("combinational")),
+            ], tabled))
+    return groups
+
+
+def _pin(cell, name, header):
     output = name in cell.outputs
     attributes = [Attribute("direction", quoted("output" if output else "input"))]
+    groups = []
     if output:
         attributes.append(Attribute("function", quoted(cell.functions[name])))
         if name in cell.three_state:
             attributes.append(Attribute("three_state", quoted(cell.three_state[name])))
+        if cell.timing is not None:
+            attributes.append(Attribute("max_capacitance", number(cell.grid.loads[-1] / load_scale(header))))
+            groups = timing_groups(cell, name, header)
+    elif cell.timing is not None:
+        edges = cell.timing.capacitance.get(name)
+        if not edges or set(edges) != {"rise", "fall"}:
+            raise LibertyError(f"{cell.name} pin {name} has no capacitance of both edges")
+        rise, fall = (number(edges[edge] / load_scale(header)) for edge in ("rise", "fall"))
+        attributes.append(Attribute("capacitance", number((edges["rise"] + edges["fall"]) / 2 / load_scale(header))))
+        if rise != fall:
+            attributes += [Attribute("rise_capacitance", rise), Attribute("fall_capacitance", fall)]
     attributes += [
         Attribute("related_power_pin", quoted("VPWR")),
         Attribute("related_ground_pin", quoted("VGND")),
     ]
-    return Group("pin", [quoted(name)], attributes)
+    return Group("pin", [quoted(name)], attributes, groups)
 
 
 def cell_group(cell, vdd, header):
@@ -178,7 +243,7 @@ def cell_group(cell, vdd, header):
             other[name] = not other[name]
             flipped[name] = by_levels[tuple(other.values())]
         groups.append(current_group(state, level, flipped, header.current_unit))
-    groups += [_pin(cell, name) for name in cell.inputs + cell.outputs]
+    groups += [_pin(cell, name, header) for name in cell.inputs + cell.outputs]
 
     attributes = [
         Attribute("area", number(cell.area)),
@@ -241,7 +306,8 @@ def library_group(kit_name, corner, header, cells):
         Attribute("process", number(1)),
         Attribute("temperature", number(corner.temp)),
     ])
-    groups = [conditions] + [cell_group(cell, corner.vdd, header) for cell in cells]
+    groups = [conditions] + [template_group(cell, header) for cell in cells if cell.timing is not None]
+    groups += [cell_group(cell, corner.vdd, header) for cell in cells]
     return Group("library", [quoted(name)], attributes, groups)
 
 

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -11,6 +12,13 @@ FAILURE = re.compile(r"error|singular matrix|timestep too small|no convergence|c
 
 # ngspice reports a fallback that worked only as a note, and its point would look settled
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+
+
+EDGE_VALUES = ("delay", "transition", "charge")
+EDGE_VALUE = re.compile(r"^(\w+) = (\S+)\s*$")
+EDGE_FAILURE = re.compile(r"error|failed|not available|warning|timestep too small|no convergence|aborted", re.I)
+LAST_STEP = re.compile(r"timestep too small; time = (\S+),", re.I)
+ABORTED = "tran simulation(s) aborted"
 
 
 class MeasureError(Exception):
@@ -124,3 +132,57 @@ def settling(points, repeats, settle, sources):
                                    f"at {first.vdd} V {first.temp} C state {first.state}")
             worst = max(worst, change)
     return worst
+
+
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+def _last_step(line, window):
+    """Whether a line reports a step too small at the very end of the window (stop, step)."""
+    match = LAST_STEP.search(line)
+    if not match or window is None:
+        return False
+    stop, step = window
+    try:
+        return float(match.group(1)) >= stop - step
+    except ValueError:
+        return False
+
+
+def parse_edge(lines, sent=(), window=None):
+    """Delay, transition and charge printed by one transient block of the session.
+
+    In pipe mode ngspice echoes each command after its prompt; such a line is passed over
+    only when it repeats a command of sent exactly. window is the (stop, step) of the
+    transient."""
+    values = {}
+    commands = {command.strip() for command in sent}
+    ended = False
+    for line in lines:
+        line = PROMPT.sub("", line)
+        if line.strip() in commands:
+            continue
+        # ngspice can stop on a step of about 1e-24 s as it lands on the stop time, and every
+        # point of the window is then solved, so only that report and its abort line pass
+        if _last_step(line, window):
+            ended = True
+            continue
+        if ended and line.strip() == ABORTED:
+            continue
+        if EDGE_FAILURE.search(line) or FALLBACK.search(line):
+            raise MeasureError(f"ngspice: {line.strip()}")
+        match = EDGE_VALUE.match(line.strip())
+        if match and match.group(1) in EDGE_VALUES:
+            if match.group(1) in values:
+                raise MeasureError(f"{match.group(1)} is printed twice")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"garbled value {line.strip()!r}") from None
+    missing = [name for name in EDGE_VALUES if name not in values]
+    if missing:
+        raise MeasureError(f"no {' or '.join(missing)} line")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    return values

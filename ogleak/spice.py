@@ -2,13 +2,15 @@ import hashlib
 import json
 import os
 import re
+import select
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from ogleak import kit, logic, measure
+from ogleak import kit, logic, measure, timing
 
 DECKS = Path(__file__).parent / "decks"
 SETTLE_POINTS = 6
@@ -39,11 +41,17 @@ class _CellSources:
 
 @dataclass(frozen=True)
 class Session(_CellSources):
+    """Operating points of one cell and process, then the transients of its timed corners.
+
+    timed lists (vdd, temp) of the corners that get tables, the first being the one at
+    which the grid is chosen."""
     cell: object
     process: str
     supplies: tuple
     temperatures: tuple
     netlist: Path
+    timed: tuple = ()
+    thresholds: object = None
 
     @property
     def points(self):
@@ -96,7 +104,14 @@ def render(session):
         level = first_supply if pin in kit.SUPPLY_PINS else 0
         sources.append(f"{source_name(pin)} {pin} 0 {_number(level)}")
     for pin in cell.inputs:
-        sources.append(f"{source_name(pin)} {pin} 0 0")
+        sources.append(f"{source_name(pin)} {pin} 0 dc 0 pwl(0 0 1 0)")
+    if isinstance(session, Session):
+        if len(cell.outputs) != 1:
+            raise SpiceError(f"{cell.name} has {len(cell.outputs)} outputs, and the session deck loads one")
+        sources.append(f"c_load {cell.outputs[0]} 0 1e-15")
+        if session.timed:
+            corners = " ".join(f"{_number(vdd)}V/{_number(temp)}C" for vdd, temp in session.timed)
+            sources.insert(0, f"* timed at {corners} with {session.thresholds}")
     fields = {
         "CELL": cell.name,
         "PROCESS": session.process,
@@ -216,7 +231,7 @@ def rules_digest():
     """Hash of the code that runs ngspice and judges its log, so that a cached session
     passed under older rules is run and judged again."""
     digest = hashlib.sha256()
-    for module in (measure.__file__, __file__):
+    for module in (measure.__file__, __file__, timing.__file__, logic.__file__, DECKS / "edge.sp"):
         digest.update(Path(module).read_bytes())
     return digest.hexdigest()
 
@@ -229,6 +244,7 @@ def cache_key(deck, process):
     digest.update(ngspice_version().encode())
     digest.update(model_digest(str(kit.model_lib()), process).encode())
     digest.update(rules_digest().encode())
+    digest.update(kit.spinit().read_bytes())
     return digest.hexdigest()
 
 
@@ -292,11 +308,144 @@ def run_ngspice(deck, folder):
     return result.stdout
 
 
+# marks timing whose ngspice process stopped, which a pending row never excuses
+STOPPED = "transients stopped"
+
+# a block that prints nothing for this long has hung, since one transient takes well under a second
+SILENCE = 900
+
+
+class Pipe:
+    """One ngspice process in pipe mode, fed a block of commands at a time."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(kit.spinit(), self.folder / ".spiceinit")
+        for program in ("stdbuf", "ngspice"):
+            if shutil.which(program) is None:
+                raise SpiceError(f"{program} is not on PATH")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.transcript = open(self.folder / "ngspice.out", "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        env=environment, bufsize=0)
+        self.pending = b""
+        self.marks = 0
+        self.seconds = 0.0
+
+    def send(self, lines, mark=None):
+        """Output of the lines up to and including the mark line, which the block ends with."""
+        if mark is None:
+            self.marks += 1
+            mark = f"ogleak mark {self.marks}"
+            lines = list(lines) + [f'echo "{mark}"']
+        started = time.monotonic()
+        try:
+            self.process.stdin.write(("\n".join(lines) + "\n").encode())
+        except BrokenPipeError:
+            raise SpiceError(f"ngspice in {self.folder} stopped reading commands") from None
+        output = []
+        while True:
+            if b"\n" not in self.pending:
+                ready, _, _ = select.select([self.process.stdout], [], [], SILENCE)
+                if not ready:
+                    raise SpiceError(f"ngspice in {self.folder} printed nothing for {SILENCE} s before {mark!r}")
+                chunk = os.read(self.process.stdout.fileno(), 1 << 16)
+                if not chunk:
+                    self.process.wait()
+                    raise SpiceError(f"ngspice in {self.folder} ended with {self.process.returncode} before "
+                                     f"{mark!r}: {' | '.join(item.strip() for item in output[-3:])}")
+                self.pending += chunk
+                continue
+            raw, self.pending = self.pending.split(b"\n", 1)
+            line = raw.decode(errors="replace")
+            self.transcript.write(line + "\n")
+            output.append(line)
+            if line.strip() == mark:
+                self.seconds += time.monotonic() - started
+                return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.transcript.close()
+
+
+def _edge_runner(pipe, session):
+    sources = {pin: source_name(pin) for pin in session.cell.inputs}
+    output = session.cell.outputs[0]
+
+    def run(transient):
+        lines = [f"alter vvpwr dc={_number(transient.vdd)}", f"alter vvpb dc={_number(transient.vdd)}",
+                 f"option temp={float(transient.temp):.4f}"]
+        lines += timing.commands(transient, session.thresholds, sources, session.cell.inputs, output)
+        try:
+            values = measure.parse_edge(pipe.send(lines), lines, (transient.stop, transient.step))
+        except measure.MeasureError as error:
+            raise timing.ArcFailure(str(error)) from None
+        return timing.Measured(values["delay"], values["transition"], values["charge"])
+
+    return run
+
+
+def _judge(session, log, folder):
+    deck_name = f"{session.cell.name} {session.process} deck {Path(folder) / 'deck.sp'}"
+    try:
+        points, repeats = measure.parse_session(log, session.sources, session.points, session.settle)
+        for point in points + repeats:
+            measure.kirchhoff(point, session.sources)
+        measure.settling(points, repeats, session.settle, session.sources)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{deck_name}: {error}") from None
+    return points
+
+
+def run_session(session, deck, folder):
+    """Operating points and, where the session times its cell, the tables, in one ngspice process."""
+    pipe = Pipe(folder)
+    try:
+        (Path(folder) / "deck.sp").write_text(deck)
+        # a deck that fails to load skips its .control block, so the mark after it ends the wait
+        log = pipe.send(["source deck.sp"])
+        ends = [number for number, line in enumerate(log) if line.strip() == "ogleak done"]
+        if not ends:
+            errors = [line.strip() for line in log if measure.FAILURE.search(line)] or log[-3:]
+            raise SpiceError(f"{session.cell.name} {session.process} deck {Path(folder) / 'deck.sp'} stopped "
+                             f"before its operating points ended: {' | '.join(errors[:3])}")
+        points = _judge(session, "\n".join(log[:ends[0] + 1]), folder)
+        body = {"points": [[p.vdd, p.temp, p.state, p.branch] for p in points], "ngspice": ngspice_version()}
+        if session.timed:
+            before = pipe.seconds
+            try:
+                result = timing.characterise(session.cell, session.timed, _edge_runner(pipe, session),
+                                             session.thresholds)
+            except (SpiceError, timing.TimingError) as error:
+                # the operating points stand, and the session is not cached so that it runs again
+                result = timing.CellTiming(timing.Grid([], []), [], [f"{STOPPED}: {error}"], 0, 0)
+                body["cacheable"] = False
+            body["timing"] = result.to_json()
+            body["transient_seconds"] = pipe.seconds - before
+    finally:
+        pipe.close()
+    return body
+
+
 def simulate(session, cache, folder):
     """Currents of every point of one session, from the cache or a fresh ngspice run.
 
-    Returns (points, ran, notes) where points is a list of measure.Point and notes holds
-    the lines the run log must show, such as a damaged cache entry run again."""
+    Returns (points, ran, notes, timing) where points is a list of measure.Point, notes holds
+    the lines the run log must show, such as a damaged cache entry run again, and timing is
+    the cell's timing.CellTiming with the transient time, or None."""
     deck = render(session)
     key = cache_key(deck, session.process)
     notes = []
@@ -307,20 +456,20 @@ def simulate(session, cache, folder):
         body = None
     ran = False
     if body is None:
-        log = run_ngspice(deck, folder)
-        deck_name = f"{session.cell.name} {session.process} deck {Path(folder) / 'deck.sp'}"
-        try:
-            points, repeats = measure.parse_session(log, session.sources, session.points, session.settle)
-            for point in points + repeats:
-                measure.kirchhoff(point, session.sources)
-            measure.settling(points, repeats, session.settle, session.sources)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{deck_name}: {error}") from None
-        body = {"points": [[p.vdd, p.temp, p.state, p.branch] for p in points],
-                "ngspice": ngspice_version()}
-        cache.put(key, body)
+        if isinstance(session, Session) and session.timed:
+            body = run_session(session, deck, folder)
+        else:
+            log = run_ngspice(deck, folder)
+            points = _judge(session, log, folder)
+            body = {"points": [[p.vdd, p.temp, p.state, p.branch] for p in points], "ngspice": ngspice_version()}
+        if body.pop("cacheable", True):
+            cache.put(key, body)
         ran = True
     points = [measure.Point(vdd, temp, state, dict(branch)) for vdd, temp, state, branch in body["points"]]
     if [point.key for point in points] != [measure._key(*item) for item in session.points]:
         raise SpiceError(f"cache entry {key} does not match the session of {session.cell.name}")
-    return points, ran, notes
+    cell_timing = None
+    if "timing" in body:
+        cell_timing = timing.CellTiming.from_json(body["timing"])
+        cell_timing.seconds = body.get("transient_seconds", 0.0)
+    return points, ran, notes, cell_timing

@@ -25,7 +25,9 @@ def points(cell, vdd=1.8, temp=25.0, supplied=lambda index: 2e-12 * (index + 1))
 
 
 @pytest.fixture
-def plan(tmp_path):
+def plan(tmp_path, monkeypatch):
+    # these cases are about leakage alone; timed cells are covered in test_timing_liberty
+    monkeypatch.setattr(flow, "TIMED_CELLS", ())
     made = flow.Plan(build=tmp_path / "build", kits=("hd",), cells=("inv_1", "buf_1"), corners=(CORNER,))
     return made, flow.read_cells(made)
 
@@ -132,7 +134,7 @@ def test_chosen_points_run_in_ngspice(tmp_path, monkeypatch):
     paths, failures = flow.write_netlists(cells, made.netlists, made.extracted)
     assert not failures
     session = spice.PointSession(cells["hd", "nand2_1"], "tt", ((1.8, -40.0, 0),), paths["hd", "nand2_1"])
-    found, ran, notes = spice.simulate(session, spice.Cache(tmp_path / "cache"), tmp_path / "run")
+    found, ran, notes, _ = spice.simulate(session, spice.Cache(tmp_path / "cache"), tmp_path / "run")
     assert ran and notes == [] and [point.key for point in found] == [(1.8, -40.0, 0)]
     assert 0 < found[0].delivered("vvpwr") + found[0].delivered("vvpb") < measure.FLOOR
 

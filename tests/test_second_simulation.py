@@ -28,6 +28,7 @@ def test_nand3_state_against_a_second_deck(tmp_path, monkeypatch):
     so neither the state encoding nor the session's source names are shared. The library
     is read through the read-back's own units, and 1% tells a factor of 2 or 1000."""
     monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(flow, "TIMED_CELLS", ())
     corner = corners.Corner("tt", 1.80, 25)
     plan = flow.Plan(build=Path("build/one"), kits=("hd",), cells=("nand3_1",), corners=(corner,), workers=1)
     outcome = flow.characterise(plan, {"run": "second simulation test", "command": "pytest"}, check=False)

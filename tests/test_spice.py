@@ -106,17 +106,17 @@ def test_cache_hit_and_corrupted_entry_rerun(tmp_path, netlist, fake_ngspice):
     calls, current = fake_ngspice
     current["session"] = session(netlist)
     cache = spice.Cache(tmp_path / "cache")
-    points, ran, notes = spice.simulate(current["session"], cache, tmp_path / "run")
+    points, ran, notes, _ = spice.simulate(current["session"], cache, tmp_path / "run")
     assert ran and len(calls) == 1 and len(points) == 4 and notes == []
-    points, ran, notes = spice.simulate(current["session"], cache, tmp_path / "run")
+    points, ran, notes, _ = spice.simulate(current["session"], cache, tmp_path / "run")
     assert not ran and len(calls) == 1 and notes == []
     entry = next((tmp_path / "cache").glob("*.json"))
     entry.write_text(entry.read_text().replace("-3", "-7", 1))
-    points, ran, notes = spice.simulate(current["session"], cache, tmp_path / "run")
+    points, ran, notes, _ = spice.simulate(current["session"], cache, tmp_path / "run")
     assert ran and len(calls) == 2
     assert notes == [f"cache entry {entry.name} does not parse or fails its hash, so the session runs again"]
     entry.write_text("{ not json")
-    points, ran, notes = spice.simulate(current["session"], cache, tmp_path / "run")
+    points, ran, notes, _ = spice.simulate(current["session"], cache, tmp_path / "run")
     assert ran and len(calls) == 3 and len(notes) == 1
     assert points[1].delivered("vvpwr") == pytest.approx(4e-12)
 
@@ -127,7 +127,7 @@ def test_netlist_change_misses_the_cache(tmp_path, netlist, fake_ngspice):
     cache = spice.Cache(tmp_path / "cache")
     spice.simulate(current["session"], cache, tmp_path / "run")
     netlist.write_text(netlist.read_text().replace("w=0.65", "w=0.52"))
-    points, ran, notes = spice.simulate(current["session"], cache, tmp_path / "run")
+    points, ran, notes, _ = spice.simulate(current["session"], cache, tmp_path / "run")
     assert ran and len(calls) == 2
 
 
@@ -137,7 +137,7 @@ def test_changed_rules_miss_the_cache(tmp_path, netlist, fake_ngspice, monkeypat
     cache = spice.Cache(tmp_path / "cache")
     spice.simulate(current["session"], cache, tmp_path / "run")
     monkeypatch.setattr(spice, "rules_digest", lambda: "rules of another parser")
-    points, ran, notes = spice.simulate(current["session"], cache, tmp_path / "run")
+    points, ran, notes, _ = spice.simulate(current["session"], cache, tmp_path / "run")
     assert ran and len(calls) == 2
 
 

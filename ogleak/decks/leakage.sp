@@ -22,7 +22,8 @@ end
 * settling sample
 option abstol=1e-17
 @SETTLE@
+* transients follow, sent one edge at a time
+option abstol=1e-16 noinit
 echo "ogleak done"
-quit
 .endc
 .end

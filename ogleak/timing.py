@@ -1,0 +1,492 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ogleak import logic
+
+DECKS = Path(__file__).parent / "decks"
+
+# grid, in index units of seconds and farads
+GRID_POINTS = 7
+SLEW_RANGE = (8e-12, 1.6e-9)
+LIGHTEST_LOAD = 0.4e-15
+TOP_TRANSITION = 1.5e-9
+PROBE_SLEW = 100e-12
+PROBE_LOADS = (20e-15, 60e-15)
+CAPACITANCE_SLEW = 100e-12
+
+# between-point error, and how far the grid may grow to meet it
+ERROR_RELATIVE = 0.05
+ERROR_ABSOLUTE = 2e-12
+MOST_POINTS = 13
+MOST_ROUNDS = 3
+
+# transient window and step
+TAIL = 2.0
+TAIL_MARGIN = 20e-12
+STEPS_PER_EDGE = 100
+SMALLEST_STEP = 0.05e-12
+MOST_STEPS = 20000
+FIRST_GUESS = 100e-12
+RETRIES = 3
+RETRY_STRETCH = 3.0
+
+
+class TimingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Header thresholds as fractions of the supply, and the slew derate."""
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    lower_fall: float
+    upper_rise: float
+    upper_fall: float
+    derate: float
+
+    @classmethod
+    def from_header(cls, header):
+        share = {name: header.thresholds[name] / 100 for name in header.thresholds}
+        return cls(share["input_threshold_pct_rise"], share["input_threshold_pct_fall"],
+                   share["output_threshold_pct_rise"], share["output_threshold_pct_fall"],
+                   share["slew_lower_threshold_pct_rise"], share["slew_lower_threshold_pct_fall"],
+                   share["slew_upper_threshold_pct_rise"], share["slew_upper_threshold_pct_fall"],
+                   header.slew_derate_from_library)
+
+    def ramp(self, slew, edge):
+        """Full 0 to 100% time of the input ramp that an index slew stands for."""
+        lower, upper = (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
+        return self.derate * slew / (upper - lower)
+
+    def written(self, measured):
+        """Index value of a measured slew between the slew thresholds."""
+        return measured / self.derate
+
+
+@dataclass(frozen=True)
+class Case:
+    """One sensitising transition: an input edge with the other inputs held."""
+    pin: str
+    edge: str
+    side: tuple
+    output: str
+    output_edge: str
+
+    @property
+    def name(self):
+        held = " ".join(f"{pin}={level}" for pin, level in self.side)
+        return f"{self.pin} {self.edge} to {self.output} {self.output_edge}" + (f" ({held})" if held else "")
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def cases(cell):
+    """Every input edge that moves an output, at every side state that lets it."""
+    found = []
+    inputs = tuple(cell.inputs)
+    for output in cell.outputs:
+        for pin in inputs:
+            others = [name for name in inputs if name != pin]
+            for state in logic.states(cell):
+                if state.level(pin):
+                    continue
+                side = tuple((name, state.level(name)) for name in others)
+                levels = dict(side)
+                low = logic.outputs(cell, logic.State(0, tuple(levels.get(name, 0) for name in inputs), inputs))
+                levels[pin] = 1
+                high = logic.outputs(cell, logic.State(0, tuple(levels[name] for name in inputs), inputs))
+                if logic.FLOAT in (low[output], high[output]) or low[output] == high[output]:
+                    continue
+                rising_output = "rise" if high[output] == logic.HIGH else "fall"
+                found.append(Case(pin, "rise", side, output, rising_output))
+                found.append(Case(pin, "fall", side, output, other(rising_output)))
+    return found
+
+
+def geometric(low, high, count):
+    ratio = (high / low) ** (1 / (count - 1))
+    return [float(f"{low * ratio ** k:.3g}") for k in range(count - 1)] + [float(f"{high:.3g}")]
+
+
+def interpolate(index_1, index_2, values, x, y):
+    """Bilinear value of a table at (x, y), as an NLDM reader takes it inside the grid."""
+    def bracket(index, value):
+        if not index[0] <= value <= index[-1]:
+            raise TimingError(f"{value:g} lies outside the index {index[0]:g} to {index[-1]:g}")
+        for k in range(len(index) - 1):
+            if value <= index[k + 1]:
+                return k
+        return len(index) - 2
+
+    i, j = bracket(index_1, x), bracket(index_2, y)
+    tx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    ty = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    low = values[i][j] * (1 - ty) + values[i][j + 1] * ty
+    high = values[i + 1][j] * (1 - ty) + values[i + 1][j + 1] * ty
+    return low * (1 - tx) + high * tx
+
+
+def allowance(value):
+    return max(ERROR_RELATIVE * abs(value), ERROR_ABSOLUTE)
+
+
+@dataclass
+class Measured:
+    delay: float
+    transition: float
+    charge: float
+
+
+def slowest(entries):
+    """The (case, Measured) whose delay is the largest; the first one on a tie."""
+    if not entries:
+        raise TimingError("no side state gives this edge")
+    best = entries[0]
+    for entry in entries[1:]:
+        if entry[1].delay > best[1].delay:
+            best = entry
+    return best
+
+
+@dataclass(frozen=True)
+class Transient:
+    case: Case
+    vdd: float
+    temp: float
+    slew: float
+    load: float
+    stop: float
+    step: float
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def commands(transient, thresholds, sources, inputs, output):
+    """Control lines of one transient, from the deck template."""
+    case, vdd = transient.case, transient.vdd
+    ramp = thresholds.ramp(transient.slew, case.edge)
+    start, end = (0.0, vdd) if case.edge == "rise" else (vdd, 0.0)
+    held = dict(case.side)
+    sides = []
+    for name in inputs:
+        if name == case.pin:
+            continue
+        level = vdd if held[name] else 0.0
+        sides.append(f"alter @{sources[name]}[pwl] = [ 0 {_number(level)} 1 {_number(level)} ]")
+    crossing = thresholds.input_rise if case.edge == "rise" else thresholds.input_fall
+    arrival = thresholds.output_rise if case.output_edge == "rise" else thresholds.output_fall
+    if case.output_edge == "rise":
+        first, second = thresholds.lower_rise, thresholds.upper_rise
+    else:
+        first, second = thresholds.upper_fall, thresholds.lower_fall
+    fields = {
+        "source": sources[case.pin],
+        "ramp": f"0 {_number(start)} {_number(ramp)} {_number(end)}",
+        "sides": "\n".join(sides),
+        "load": _number(transient.load),
+        # twelve digits keep the window on the whole number of steps the runner sized
+        "step": f"{transient.step:.12g}",
+        "stop": f"{transient.stop:.12g}",
+        "input": case.pin,
+        "output": output,
+        "input_level": _number(crossing * vdd),
+        "output_level": _number(arrival * vdd),
+        "first_level": _number(first * vdd),
+        "second_level": _number(second * vdd),
+        "input_edge": case.edge,
+        "output_edge": case.output_edge,
+    }
+    text = (DECKS / "edge.sp").read_text()
+    for name, value in fields.items():
+        text = text.replace("{" + name + "}", value)
+    if "{" in text:
+        raise TimingError(f"edge template leaves a field unfilled: {text[text.index('{'):][:40]!r}")
+    return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+@dataclass
+class Grid:
+    slews: list
+    loads: list
+
+
+@dataclass
+class Table:
+    """One output edge of one related pin and sense, each entry the largest over its side states."""
+    pin: str
+    output: str
+    edge: str
+    sense: str
+    delay: list
+    transition: list
+    cases: list
+
+
+@dataclass
+class CornerTiming:
+    vdd: float
+    temp: float
+    tables: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+
+
+@dataclass
+class CellTiming:
+    grid: Grid
+    corners: list
+    failures: list
+    transients: int
+    retries: int
+    between: list = field(default_factory=list)
+    seconds: float = 0.0
+
+    def to_json(self):
+        return {
+            "grid": [self.grid.slews, self.grid.loads],
+            "corners": [{"vdd": corner.vdd, "temp": corner.temp, "capacitance": corner.capacitance,
+                         "tables": [[t.pin, t.output, t.edge, t.sense, t.delay, t.transition, t.cases]
+                                    for t in corner.tables]}
+                        for corner in self.corners],
+            "failures": self.failures, "transients": self.transients, "retries": self.retries,
+            "between": self.between,
+        }
+
+    @classmethod
+    def from_json(cls, body):
+        corners = []
+        for item in body["corners"]:
+            corner = CornerTiming(item["vdd"], item["temp"],
+                                  capacitance={pin: dict(edges) for pin, edges in item["capacitance"].items()})
+            corner.tables = [Table(*entry) for entry in item["tables"]]
+            corners.append(corner)
+        return cls(Grid(*body["grid"]), corners, body["failures"], body["transients"], body["retries"],
+                   body.get("between", []))
+
+
+class ArcFailure(Exception):
+    pass
+
+
+class Runner:
+    """Runs the transients of one cell through a callable that returns Measured or raises ArcFailure.
+
+    The window of each transient is scaled from the nearest point already measured for the
+    same case and corner, and a transient whose output does not finish inside its window is
+    run again in a longer one, a fixed number of times."""
+
+    def __init__(self, run, thresholds):
+        self.run = run
+        self.thresholds = thresholds
+        self.done = {}
+        self.failed = {}
+        self.transients = 0
+        self.retries = 0
+
+    def expected(self, case, vdd, temp, slew, load):
+        """Delay and transition to size the window, from the nearest point measured, scaled
+        up with the load and never down."""
+        near = self.done.get((case, vdd, temp), {})
+        if not near:
+            return FIRST_GUESS, FIRST_GUESS
+        (near_slew, near_load), value = min(near.items(), key=lambda item: abs(math.log(item[0][0] / slew))
+                                            + abs(math.log(item[0][1] / load)))
+        scale = max(1.0, load / near_load)
+        longer = max(0.0, self.thresholds.ramp(slew, case.edge) - self.thresholds.ramp(near_slew, case.edge))
+        return abs(value.delay) * scale + longer, value.transition * scale + longer
+
+    def measure(self, case, vdd, temp, slew, load):
+        key = (case, vdd, temp, slew, load)
+        if key in self.failed:
+            raise ArcFailure(self.failed[key])
+        known = self.done.get(key[:3], {}).get((slew, load))
+        if known is not None:
+            return known
+        delay, transition = self.expected(case, vdd, temp, slew, load)
+        ramp = self.thresholds.ramp(slew, case.edge)
+        edge = transition * self.thresholds.derate / 0.6
+        stop = ramp + TAIL * (abs(delay) + edge) + TAIL_MARGIN
+        step = max(min(ramp, edge) / STEPS_PER_EDGE, SMALLEST_STEP, stop / MOST_STEPS)
+        stop = math.ceil(stop / step) * step
+        error = None
+        for attempt in range(RETRIES + 1):
+            self.transients += 1
+            try:
+                measured = self.run(Transient(case, vdd, temp, slew, load, stop, step))
+            except ArcFailure as failure:
+                error = failure
+                self.retries += attempt < RETRIES
+                step = max(step, stop * RETRY_STRETCH / MOST_STEPS)
+                stop = math.ceil(stop * RETRY_STRETCH / step) * step
+                continue
+            measured = Measured(measured.delay, self.thresholds.written(measured.transition), measured.charge)
+            self.done.setdefault(key[:3], {})[slew, load] = measured
+            return measured
+        self.failed[key] = f"{case.name} at {vdd:g} V {temp:g} C, slew {slew:.4g} s, load {load:.4g} F: {error}"
+        raise ArcFailure(self.failed[key])
+
+
+def entry(runner, members, vdd, temp, slew, load):
+    """Delay and transition of one table entry, each the largest over the side states."""
+    measured = [(case, runner.measure(case, vdd, temp, slew, load)) for case in members]
+    _, slow = slowest(measured)
+    return slow.delay, max(value.transition for _, value in measured)
+
+
+def table_values(runner, grouped, vdd, temp, slews, loads):
+    tables = []
+    for (pin, output, sense_name, edge), members in grouped.items():
+        delay, transition = [], []
+        for slew in slews:
+            values = [entry(runner, members, vdd, temp, slew, load) for load in loads]
+            delay.append([value[0] for value in values])
+            transition.append([value[1] for value in values])
+        tables.append(Table(pin, output, edge, sense_name, delay, transition, [case.name for case in members]))
+    return tables
+
+
+def group(all_cases):
+    """Cases by related pin, output, sense and output edge.
+
+    A pin whose side states give both senses (mux2i_1 pin S) gets a table set for each sense, so
+    that no entry switches between side states of opposite sense where their delays cross."""
+    grouped = {}
+    for case in all_cases:
+        sense_name = "positive_unate" if case.edge == case.output_edge else "negative_unate"
+        grouped.setdefault((case.pin, case.output, sense_name, case.output_edge), []).append(case)
+    return grouped
+
+
+def choose_loads(runner, all_cases, vdd, temp):
+    """Loads from the lightest to the one at which the weakest edge's written transition reaches
+    TOP_TRANSITION, from two probe loads on a straight line."""
+    tops = []
+    for case in all_cases:
+        light, heavy = (runner.measure(case, vdd, temp, PROBE_SLEW, load) for load in PROBE_LOADS)
+        slope = (heavy.transition - light.transition) / (PROBE_LOADS[1] - PROBE_LOADS[0])
+        if not slope > 0:
+            raise ArcFailure(f"{case.name}: the transition does not grow with the load ({light.transition:.3e} s "
+                             f"at {PROBE_LOADS[0]:g} F, {heavy.transition:.3e} s at {PROBE_LOADS[1]:g} F)")
+        tops.append(PROBE_LOADS[0] + (TOP_TRANSITION - light.transition) / slope)
+    top = min(tops)
+    if not top > 10 * LIGHTEST_LOAD:
+        raise ArcFailure(f"the weakest edge reaches a transition of {TOP_TRANSITION:g} s at {top:.3g} F, "
+                         f"too close to the lightest load of {LIGHTEST_LOAD:g} F for a grid")
+    return geometric(LIGHTEST_LOAD, top, GRID_POINTS)
+
+
+def _errors(runner, grouped, tables, vdd, temp, grid, slew, load):
+    """Share of the allowance by which each table misses ngspice at one point, worst first."""
+    found = []
+    for table in tables:
+        delay, transition = entry(runner, grouped[table.pin, table.output, table.sense, table.edge],
+                                  vdd, temp, slew, load)
+        for kind, values, actual in (("delay", table.delay, delay), ("transition", table.transition, transition)):
+            estimate = interpolate(grid.slews, grid.loads, values, slew, load)
+            found.append((abs(estimate - actual) / allowance(actual),
+                          f"{table.pin} to {table.output} {table.edge} ({table.sense}) {kind} at slew {slew:.4g} s "
+                          f"load {load:.4g} F: table {estimate:.4e} s, ngspice {actual:.4e} s"))
+    return sorted(found, key=lambda item: -item[0])
+
+
+def between_errors(runner, grouped, vdd, temp, grid):
+    """The worst error at the centre of each grid interval, keyed by the interval."""
+    tables = table_values(runner, grouped, vdd, temp, grid.slews, grid.loads)
+    errors = {}
+    for i in range(len(grid.slews) - 1):
+        for j in range(len(grid.loads) - 1):
+            slew = (grid.slews[i] + grid.slews[i + 1]) / 2
+            load = (grid.loads[j] + grid.loads[j + 1]) / 2
+            errors[i, j] = _errors(runner, grouped, tables, vdd, temp, grid, slew, load)[0]
+    return tables, errors
+
+
+def _split(runner, grouped, tables, vdd, temp, grid, i, j):
+    """Which axes of a failing interval to split: an axis whose own midpoints, on the grid
+    lines of the other axis, miss as well, or both where only the centre misses."""
+    slew = (grid.slews[i] + grid.slews[i + 1]) / 2
+    load = (grid.loads[j] + grid.loads[j + 1]) / 2
+    along_slew = max(_errors(runner, grouped, tables, vdd, temp, grid, slew, edge)[0][0]
+                     for edge in (grid.loads[j], grid.loads[j + 1]))
+    along_load = max(_errors(runner, grouped, tables, vdd, temp, grid, edge, load)[0][0]
+                     for edge in (grid.slews[i], grid.slews[i + 1]))
+    if along_slew <= 1 and along_load <= 1:
+        return True, True
+    return along_slew > 1, along_load > 1
+
+
+def refine(runner, grouped, vdd, temp, grid):
+    """Adds interval centres where the between-point error exceeds its allowance.
+
+    Returns the grid and the worst error found on it, as (share of the allowance, text)."""
+    for _ in range(MOST_ROUNDS + 1):
+        tables, errors = between_errors(runner, grouped, vdd, temp, grid)
+        failing = [where for where, (share, _) in errors.items() if share > 1]
+        worst = max(errors.values(), key=lambda item: item[0])
+        if not failing:
+            return grid, worst
+        rows, columns = set(), set()
+        for i, j in failing:
+            slew_axis, load_axis = _split(runner, grouped, tables, vdd, temp, grid, i, j)
+            if slew_axis:
+                rows.add(i)
+            if load_axis:
+                columns.add(j)
+        slews = sorted(set(grid.slews) | {float(f"{(grid.slews[i] + grid.slews[i + 1]) / 2:.4g}") for i in rows})
+        loads = sorted(set(grid.loads) | {float(f"{(grid.loads[j] + grid.loads[j + 1]) / 2:.4g}") for j in columns})
+        if len(slews) > MOST_POINTS or len(loads) > MOST_POINTS:
+            break
+        grid = Grid(slews, loads)
+    raise ArcFailure(f"between grid points the error stays {worst[0]:.2f} times its allowance of "
+                     f"{ERROR_RELATIVE:.0%} or {ERROR_ABSOLUTE * 1e12:g} ps: {worst[1]}")
+
+
+def capacitance(runner, all_cases, vdd, temp, load):
+    """Charge over swing of every input, per edge, the largest over the pin's side states."""
+    result = {}
+    for case in all_cases:
+        measured = runner.measure(case, vdd, temp, CAPACITANCE_SLEW, load)
+        # charge is the integral of the source's branch current, which flows out of the pin
+        value = -measured.charge / vdd if case.edge == "rise" else measured.charge / vdd
+        if not value > 0:
+            raise ArcFailure(f"{case.name}: charge over swing {value:.3e} F is not positive")
+        edges = result.setdefault(case.pin, {})
+        edges[case.edge] = max(edges.get(case.edge, 0.0), value)
+    return result
+
+
+def characterise(cell, corners, run, thresholds):
+    """Tables of one cell at the (vdd, temp) corners of one process, the grid chosen at the first."""
+    all_cases = cases(cell)
+    if not all_cases:
+        raise TimingError(f"{cell.name} has no input edge that moves an output")
+    grouped = group(all_cases)
+    runner = Runner(run, thresholds)
+    failures = []
+    vdd, temp = corners[0]
+    try:
+        grid = Grid(geometric(*SLEW_RANGE, GRID_POINTS), choose_loads(runner, all_cases, vdd, temp))
+        grid, worst = refine(runner, grouped, vdd, temp, grid)
+        between = list(worst)
+    except ArcFailure as failure:
+        return CellTiming(Grid([], []), [], [str(failure)], runner.transients, runner.retries)
+
+    results = []
+    for vdd, temp in corners:
+        corner = CornerTiming(vdd, temp)
+        try:
+            corner.tables = table_values(runner, grouped, vdd, temp, grid.slews, grid.loads)
+            corner.capacitance = capacitance(runner, all_cases, vdd, temp, grid.loads[0])
+        except ArcFailure as failure:
+            failures.append(f"{vdd:g} V {temp:g} C: {failure}")
+            continue
+        results.append(corner)
+    return CellTiming(grid, results, failures, runner.transients, runner.retries, between)

@@ -1,0 +1,120 @@
+import re
+import shutil
+import subprocess
+from functools import lru_cache
+from pathlib import Path
+
+import pytest
+
+from ogleak import corners, flow, kit, spice, timing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "timing"
+SHORT = "inv_1"
+# slew_derate_from_library of the kits' headers, written here rather than read through ogleak
+DERATE = {"hd": 1.0, "hdll": 0.75}
+SLEW_INDEX = LOAD_INDEX = 3
+SUPPLY = 1.8
+
+
+def near(value):
+    """Within 2% or 1 ps, whichever is larger."""
+    return pytest.approx(value, rel=0.02, abs=1e-12)
+
+
+@lru_cache(maxsize=None)
+def session_timing(kit_name):
+    """Netlist path and CellTiming of inv_1 at tt 1.80 V 25 C, from a session built as the flow builds it.
+
+    The working directory is the project root, so that the session shares build/cache with the CI run."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        plan = flow.Plan(build=Path("build/ci"), kits=(kit_name,), cells=(SHORT,),
+                         corners=(corners.Corner("tt", 1.80, 25),))
+        cells = flow.read_cells(plan)
+        paths, failures = flow.write_netlists(cells, plan.netlists, plan.extracted)
+        assert not failures
+        (_, _, session), = flow.sessions(plan, cells, paths)
+        _, _, _, cell_timing = spice.simulate(session, spice.Cache("build/cache"),
+                                              Path(f"build/runs/second-{kit_name}"))
+        netlist_path = paths[kit_name, SHORT].resolve()
+    assert cell_timing is not None and not cell_timing.failures
+    corner, = cell_timing.corners
+    assert (corner.vdd, corner.temp) == (1.8, 25)
+    return netlist_path, cell_timing
+
+
+def tables(cell_timing):
+    """The A to Y tables of the one corner, by output edge."""
+    found = {table.edge: table for table in cell_timing.corners[0].tables if (table.pin, table.output) == ("A", "Y")}
+    assert sorted(found) == ["fall", "rise"]
+    return found
+
+
+def run_deck(name, folder, kit_name, netlist_path, **parameters):
+    """The name = value lines that one hand-written deck prints under ngspice -b."""
+    deck = (CASES / name).read_text()
+    fields = {"MODELS": str(kit.model_lib()), "NETLIST": str(netlist_path), "CELL": kit.full_name(kit_name, SHORT)}
+    fields.update({key.upper(): repr(float(value)) for key, value in parameters.items()})
+    for key, value in fields.items():
+        deck = deck.replace(f"@{key}@", value)
+    assert "@" not in deck, deck[deck.index("@"):][:40]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    shutil.copyfile(kit.spinit(), folder / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    return {key: float(value) for key, value in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
+
+
+def edges(folder, kit_name):
+    """Table values at grid point (3, 3) and the inv_edges.sp deck's figures there."""
+    netlist_path, cell_timing = session_timing(kit_name)
+    slew, load = cell_timing.grid.slews[SLEW_INDEX], cell_timing.grid.loads[LOAD_INDEX]
+    got = run_deck("inv_edges.sp", folder, kit_name, netlist_path, slew=slew, load=load, derate=DERATE[kit_name])
+    for name in ("fall_delay", "fall_slew", "rise_delay", "rise_slew", "stim_slew"):
+        assert name in got, f"the deck printed no {name}"
+    # the deck's input has the 20%-80% time that the index slew stands for
+    assert got["stim_slew"] == pytest.approx(DERATE[kit_name] * slew, rel=1e-3, abs=0)
+    return tables(cell_timing), got
+
+
+def test_hd_inv_1_delay_and_transition_against_a_second_deck(tmp_path):
+    """hd inv_1 Y fall (A rising) and Y rise (A falling) delay and transition at grid point (3, 3) against a
+    hand-written deck, within 2% or 1 ps; the two edges differ by far more than that, so a swapped edge
+    or a factor of 2 fails."""
+    found, got = edges(tmp_path / "edges", "hd")
+    fall, rise = found["fall"], found["rise"]
+    assert got["rise_delay"] != near(got["fall_delay"])
+    assert got["rise_slew"] != near(got["fall_slew"])
+    assert fall.delay[SLEW_INDEX][LOAD_INDEX] == near(got["fall_delay"])
+    assert fall.transition[SLEW_INDEX][LOAD_INDEX] == near(got["fall_slew"])
+    assert rise.delay[SLEW_INDEX][LOAD_INDEX] == near(got["rise_delay"])
+    assert rise.transition[SLEW_INDEX][LOAD_INDEX] == near(got["rise_slew"])
+
+
+def test_hdll_inv_1_transition_is_derated(tmp_path):
+    """hdll inv_1 at grid point (3, 3), driven by a ramp whose 20%-80% time is 0.75 times the index slew:
+    the table's transition must be the deck's output 20%-80% time divided by 0.75, within 2% or 1 ps, and
+    the undivided time must miss, so a missing derate fails (the delays are compared too)."""
+    found, got = edges(tmp_path / "edges", "hdll")
+    for edge in ("fall", "rise"):
+        table, measured = found[edge], got[f"{edge}_slew"]
+        assert table.transition[SLEW_INDEX][LOAD_INDEX] == near(measured / 0.75)
+        assert table.transition[SLEW_INDEX][LOAD_INDEX] != near(measured)
+        assert table.delay[SLEW_INDEX][LOAD_INDEX] == near(got[f"{edge}_delay"])
+
+
+def test_hd_inv_1_pin_capacitance_against_a_second_deck(tmp_path):
+    """hd inv_1 pin A rise capacitance against the charge that a hand-written deck sends into the pin over a
+    100 ps rising ramp at the lightest load, over 1.8 V; 2% catches a factor of 2 and a wrong sign."""
+    assert timing.CAPACITANCE_SLEW == 100e-12
+    netlist_path, cell_timing = session_timing("hd")
+    got = run_deck("inv_pin_charge.sp", tmp_path / "charge", "hd", netlist_path, slew=100e-12,
+                   load=cell_timing.grid.loads[0])
+    assert "pin_charge" in got and "out_end" in got
+    # the window ends with the output settled low, so it holds the whole charge
+    assert abs(got["out_end"]) < 0.01 * SUPPLY
+    assert got["pin_charge"] > 0
+    # abs=0, since pytest.approx would otherwise allow 1e-12 F, five hundred times the figure
+    written = cell_timing.corners[0].capacitance["A"]["rise"]
+    assert written == pytest.approx(got["pin_charge"] / SUPPLY, rel=0.02, abs=0)

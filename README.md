@@ -1,9 +1,10 @@
 # ogleak
 
 ogleak characterises the static leakage of sky130 standard cells with ngspice and writes
-state-dependent Liberty for corners that the kits do not ship. Every figure comes from ngspice
-runs of the kit's own netlists, with the drain and source junctions of the kit layout, on the
-kit's combined device models.
+state-dependent Liberty for corners that the kits do not ship, with the pin capacitances and NLDM
+delay and transition tables that make each library usable for timing. Every figure comes from
+ngspice runs of the kit's own netlists, with the drain and source junctions of the kit layout, on
+the kit's combined device models.
 
 ## Commands
 
