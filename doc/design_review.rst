@@ -8,7 +8,8 @@ changed the architecture, and one fresh reviewer, given the architecture, the co
 documents, then reviewed those two changes with short ngspice, Magic and OpenSTA runs (F1 to
 F11). The repairs of the first landing (P1 to P10) were reviewed by one more fresh reviewer
 (G1 to G8). The timing tables of R1.2 were reviewed by one more fresh reviewer, given the
-architecture, the manual and the code, with short ngspice runs in pipe mode (T1 to T7). A part that is not
+architecture, the manual and the code, with short ngspice runs in pipe mode (T1 to T7), and signoff
+found T8 on the full run that followed. A part that is not
 built yet carries its row on ``signoff/pending``, and that row states the rule the part must
 follow.
 
@@ -587,3 +588,16 @@ which are not built.
      - low
      - Both are hashed, and the summary reports transients run apart from those of cached sessions.
      - ``tests/test_timing_session.py`` (T7 cases)
+   * - T8
+     - Found by signoff on the full run ``ogleak 0.1.0 run 2026-12-20T00:17:10Z``, not by the reviewer.
+       The window sizing added the longer input ramp to the expected output transition as well as to
+       the delay, so under a slow input the step was sized for an edge far slower than a buffer's. hd
+       buf_1 at tt_150C_1v80, 1.131 ns and 0.4 fF wrote a fall transition of 34.67 ps against signoff's
+       32.29 ps (a deck stepped at 0.02 ps gives 32.16 ps), and at tt_025C_1v80, 1.6 ns and 0.4 fF
+       44.08 ps against 36.89 ps.
+     - high
+     - The longer ramp lengthens the expected delay and the window alone, and the step follows the
+       output edge of the nearest point measured.
+     - ``tests/test_timing.py::test_step_follows_the_output_edge_not_a_slower_input``,
+       ``tests/test_timing_second.py::test_hd_buf_1_transition_under_the_slowest_input``; signoff's
+       arcs on the full run in reports/release1-tables.md

@@ -292,8 +292,10 @@ class Runner:
         self.retries = 0
 
     def expected(self, case, vdd, temp, slew, load):
-        """Delay and transition to size the window, from the nearest point measured, scaled
-        up with the load and never down."""
+        """Delay and transition to size the window and step, from the nearest point measured,
+        scaled up with the load and never down. A longer input ramp lengthens the expected
+        delay alone, because the output edge of a buffer stays fast under a slow input, and a
+        transition grown with the ramp would size the step for an edge far slower than it is."""
         near = self.done.get((case, vdd, temp), {})
         if not near:
             return FIRST_GUESS, FIRST_GUESS
@@ -301,7 +303,7 @@ class Runner:
                                             + abs(math.log(item[0][1] / load)))
         scale = max(1.0, load / near_load)
         longer = max(0.0, self.thresholds.ramp(slew, case.edge) - self.thresholds.ramp(near_slew, case.edge))
-        return abs(value.delay) * scale + longer, value.transition * scale + longer
+        return abs(value.delay) * scale + longer, value.transition * scale
 
     def measure(self, case, vdd, temp, slew, load):
         key = (case, vdd, temp, slew, load)

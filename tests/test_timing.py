@@ -268,6 +268,22 @@ def test_runner_gives_up_and_names_the_point():
     assert len(calls) == timing.RETRIES + 1
 
 
+def test_step_follows_the_output_edge_not_a_slower_input():
+    calls = []
+
+    def run(transient):
+        calls.append(transient)
+        return Measured(150e-12, 30e-12, -1e-15)
+
+    runner = timing.Runner(run, thresholds(1.0))
+    runner.measure(CASE, 1.8, 25, 662e-12, 0.4e-15)
+    runner.measure(CASE, 1.8, 25, 1.131e-9, 0.4e-15)
+    edge = 30e-12 / 0.6
+    assert calls[1].step == pytest.approx(edge / timing.STEPS_PER_EDGE, rel=1e-9, abs=0)
+    # the window still grows with the ramp
+    assert calls[1].stop > calls[0].stop + (1.131e-9 - 662e-12) / 0.6
+
+
 def test_runner_measures_a_point_once():
     calls = []
     runner = timing.Runner(fake(lambda slew, load: 20e-12, calls=calls), thresholds())

@@ -23,13 +23,13 @@ def near(value):
 
 
 @lru_cache(maxsize=None)
-def session_timing(kit_name):
-    """Netlist path and CellTiming of inv_1 at tt 1.80 V 25 C, from a session built as the flow builds it.
+def session_timing(kit_name, short=SHORT):
+    """Netlist path and CellTiming of one cell at tt 1.80 V 25 C, from a session built as the flow builds it.
 
     The working directory is the project root, so that the session shares build/cache with the CI run."""
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        plan = flow.Plan(build=Path("build/ci"), kits=(kit_name,), cells=(SHORT,),
+        plan = flow.Plan(build=Path("build/ci"), kits=(kit_name,), cells=(short,),
                          corners=(corners.Corner("tt", 1.80, 25),))
         cells = flow.read_cells(plan)
         paths, failures = flow.write_netlists(cells, plan.netlists, plan.extracted)
@@ -37,7 +37,7 @@ def session_timing(kit_name):
         (_, _, session), = flow.sessions(plan, cells, paths)
         _, _, _, cell_timing = spice.simulate(session, spice.Cache("build/cache"),
                                               Path(f"build/runs/second-{kit_name}"))
-        netlist_path = paths[kit_name, SHORT].resolve()
+        netlist_path = paths[kit_name, short].resolve()
     assert cell_timing is not None and not cell_timing.failures
     corner, = cell_timing.corners
     assert (corner.vdd, corner.temp) == (1.8, 25)
@@ -51,10 +51,10 @@ def tables(cell_timing):
     return found
 
 
-def run_deck(name, folder, kit_name, netlist_path, **parameters):
+def run_deck(name, folder, kit_name, netlist_path, short=SHORT, **parameters):
     """The name = value lines that one hand-written deck prints under ngspice -b."""
     deck = (CASES / name).read_text()
-    fields = {"MODELS": str(kit.model_lib()), "NETLIST": str(netlist_path), "CELL": kit.full_name(kit_name, SHORT)}
+    fields = {"MODELS": str(kit.model_lib()), "NETLIST": str(netlist_path), "CELL": kit.full_name(kit_name, short)}
     fields.update({key.upper(): repr(float(value)) for key, value in parameters.items()})
     for key, value in fields.items():
         deck = deck.replace(f"@{key}@", value)
@@ -118,3 +118,18 @@ def test_hd_inv_1_pin_capacitance_against_a_second_deck(tmp_path):
     # abs=0, since pytest.approx would otherwise allow 1e-12 F, five hundred times the figure
     written = cell_timing.corners[0].capacitance["A"]["rise"]
     assert written == pytest.approx(got["pin_charge"] / SUPPLY, rel=0.02, abs=0)
+
+
+def test_hd_buf_1_transition_under_the_slowest_input(tmp_path):
+    """hd buf_1 X fall and X rise at the slowest index slew and the lightest load against a hand-written deck
+    stepped at 0.1 ps, within 2% or 1 ps. The output edge stays near 30 ps under a ramp of over 2 ns, so a
+    step sized from the ramp rather than from the output edge reads the transition several percent high."""
+    netlist_path, cell_timing = session_timing("hd", "buf_1")
+    slew, load = cell_timing.grid.slews[-1], cell_timing.grid.loads[0]
+    got = run_deck("buf_slow_input.sp", tmp_path / "buf", "hd", netlist_path, short="buf_1", slew=slew, load=load)
+    found = {table.edge: table for table in cell_timing.corners[0].tables}
+    for edge in ("fall", "rise"):
+        assert f"{edge}_slew" in got, f"the deck printed no {edge}_slew"
+        assert got[f"{edge}_slew"] < 0.1 * slew
+        assert found[edge].transition[-1][0] == near(got[f"{edge}_slew"])
+        assert found[edge].delay[-1][0] == near(got[f"{edge}_delay"])
