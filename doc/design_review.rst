@@ -50,7 +50,8 @@ First review and probes
      - ``tests/test_liberty.py::test_kit_derate_reaches_written_header``,
        ``tests/test_timing.py::test_thresholds_ramp_and_written``,
        ``tests/test_timing_second.py::test_hdll_inv_1_transition_is_derated``; signoff's arcs and
-       reference checks on the hdll libraries (reports/release1-tables.md)
+       reference checks on the hdll libraries of ``ogleak 0.1.0 run 2026-12-20T00:56:52Z``
+       (report Release 1 timing tables, section signoff)
    * - R5
      - ``report_power`` counts only VPWR groups, and the design-power check compared it with a total
        holding VPB.
@@ -85,8 +86,9 @@ First review and probes
      - high
      - Windows and steps scaled from the nearest point measured, grids refined once per kit, cell and
        process, and the transient count and mean time reported by every run.
-     - ``tests/test_timing.py::test_runner_retries_with_a_longer_window``; the full run in
-       reports/release1-tables.md
+     - ``tests/test_timing.py::test_runner_retries_with_a_longer_window``; the full run
+       ``ogleak 0.1.0 run 2026-12-20T00:56:52Z`` (report Release 1 timing tables): 65,097 transients
+       at 184 ms each, 2,269 s on six workers
    * - R11
      - The CI sample had no inverter or buffer for ABC.
      - high
@@ -540,28 +542,32 @@ which are not built.
      - Cases are grouped by sense, so pin S gets a negative_unate and a positive_unate timing group,
        as the kit writes it. Within a group each delay and each transition entry is the largest over
        the side states, taken separately.
-     - ``tests/test_timing.py``, ``tests/test_timing_liberty.py`` (T1 cases); hd and hdll mux2i_1
-       in reports/release1-tables.md
+     - ``tests/test_timing.py::test_mux_select_tables_follow_their_own_side_state``,
+       ``test_mux_entry_takes_largest_delay_and_largest_transition_apart``,
+       ``tests/test_timing_liberty.py::test_pin_of_both_senses_writes_a_timing_group_per_sense``; hd and hdll mux2i_1
+       in the report Release 1 timing tables, section Grids
    * - T2
      - A deck that fails to load skips its ``.control`` block, so pipe mode waited 900 s for a mark
        that never came and then named no ngspice error.
      - medium
      - ``source deck.sp`` is followed by a mark of its own, and a log without the end of the
        operating points fails at once with the ngspice error lines quoted.
-     - ``tests/test_timing_session.py`` (T2 case)
+     - ``tests/test_timing_session.py::test_deck_that_fails_to_load_ends_the_session``
    * - T3
      - A SpiceError or TimingError during the transients failed the whole session, so the cell lost
        operating points that had passed their checks.
      - medium
      - The operating points stand, the timing records "transients stopped" with the error, and the
        session is not cached.
-     - ``tests/test_timing_session.py`` (T3 case)
+     - ``tests/test_timing_session.py::test_stopped_transients_keep_the_points_and_skip_the_cache``,
+       ``tests/test_timing_liberty.py::test_listed_cell_whose_transients_stopped_fails``
    * - T4
      - A pending row excused any reason for leaving a cell out, a state without positive power among
        them, and excused inv_1, buf_1 and nand2_1, without which a library cannot be mapped.
      - medium
      - A row excuses only a failed transient measurement or grid, and never a mapping cell.
-     - ``tests/test_timing_liberty.py`` (T4 cases)
+     - ``tests/test_timing_liberty.py::test_listed_mapping_cell_still_fails``,
+       ``test_listed_cell_left_out_for_another_cause_fails``, ``test_listed_cell_leaves_the_library_complete``
    * - T5
      - ngspice reported "Timestep too small" at the stop itself (3 of 9,991 transients), so the block
        failed and ran again. With the stop on a whole number of steps the full run of
@@ -572,8 +578,9 @@ which are not built.
      - The stop stays a whole number of steps, printed with twelve digits. A "Timestep too small"
        whose time lies within one step of the stop, and the abort line after it, pass, because every
        point of the window has been solved. Any other such report fails the arc.
-     - ``tests/test_timing.py`` (T5 case and
-       ``test_step_too_small_passes_only_at_the_end_of_the_window``)
+     - ``tests/test_timing.py::test_runner_stop_is_a_whole_number_of_steps``,
+       ``test_commands_print_stop_and_step_to_twelve_digits``,
+       ``test_step_too_small_passes_only_at_the_end_of_the_window``
    * - T6
      - At a user corner far below the signed-off supplies (hd nor3_1, ss, 1.10 V, -55 C) the 20 fF
        probe transition is 16.7 ns, beyond the window's three retries, and a line through the probes
@@ -581,13 +588,14 @@ which are not built.
      - low
      - A top load not above 4 fF fails the cell by name. The window keeps its limit by count, so
        such a corner fails its cells by name rather than running on.
-     - ``tests/test_timing.py`` (T6 case)
+     - ``tests/test_timing.py::test_top_load_must_lie_above_ten_lightest_loads``
    * - T7
      - The cache key left out ``ogleak/logic.py``, which gives the side states, and the kit's spinit,
        and the run summary added the transients of cached sessions to the run's own.
      - low
      - Both are hashed, and the summary reports transients run apart from those of cached sessions.
-     - ``tests/test_timing_session.py`` (T7 cases)
+     - ``tests/test_timing_session.py::test_rules_digest_follows_logic``,
+       ``test_cache_key_follows_the_spinit``, ``test_summary_counts_transients_of_fresh_sessions_apart``
    * - T8
      - Found by signoff on the full run ``ogleak 0.1.0 run 2026-12-20T00:17:10Z``, not by the reviewer.
        The window sizing added the longer input ramp to the expected output transition as well as to
@@ -600,4 +608,4 @@ which are not built.
        output edge of the nearest point measured.
      - ``tests/test_timing.py::test_step_follows_the_output_edge_not_a_slower_input``,
        ``tests/test_timing_second.py::test_hd_buf_1_transition_under_the_slowest_input``; signoff's
-       arcs on the full run in reports/release1-tables.md
+       arcs on the full run ``ogleak 0.1.0 run 2026-12-20T00:56:52Z`` (report Release 1 timing tables)
