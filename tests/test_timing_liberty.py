@@ -1,4 +1,3 @@
-"""Delay tables, pin capacitance and cells left out on a pending row, in the written Liberty."""
 import dataclasses
 import itertools
 from pathlib import Path
