@@ -248,8 +248,7 @@ def corner_timing(cell_timing, corner):
     for item in cell_timing.corners:
         if (round(item.vdd, 6), round(item.temp, 6)) == (round(corner.vdd, 6), round(corner.temp, 6)):
             return item, None
-    reasons = [failure for failure in cell_timing.failures]
-    return None, "; ".join(reasons) or f"no tables at {corner.name}"
+    return None, "; ".join(cell_timing.failures) or f"no tables at {corner.name}"
 
 
 def cell_data(kit_name, cell, corner, points, cell_timing=None):

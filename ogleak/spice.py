@@ -286,19 +286,26 @@ def _body_hash(body):
     return hashlib.sha256(json.dumps(body, sort_keys=True).encode()).hexdigest()
 
 
-def run_ngspice(deck, folder):
+# notes go to standard error and marks to standard output, so both are line-buffered
+# into one stream to keep each note ahead of the mark of the point that printed it
+NGSPICE = ["stdbuf", "-oL", "-eL", "ngspice"]
+
+
+def _run_folder(folder):
+    """The run folder with the kit's spinit, and the environment for one ngspice thread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.spinit(), folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-    # notes go to standard error and marks to standard output, so both are line-buffered
-    # into one stream to keep each note ahead of the mark of the point that printed it
     for program in ("stdbuf", "ngspice"):
         if shutil.which(program) is None:
             raise SpiceError(f"{program} is not on PATH")
-    result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder,
+    return folder, dict(os.environ, OMP_NUM_THREADS="1")
+
+
+def run_ngspice(deck, folder):
+    folder, environment = _run_folder(folder)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(NGSPICE + ["-b", "deck.sp"], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment,
                             check=False)
     (folder / "ngspice.out").write_text(result.stdout)
@@ -319,15 +326,9 @@ class Pipe:
     """One ngspice process in pipe mode, fed a block of commands at a time."""
 
     def __init__(self, folder):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(kit.spinit(), self.folder / ".spiceinit")
-        for program in ("stdbuf", "ngspice"):
-            if shutil.which(program) is None:
-                raise SpiceError(f"{program} is not on PATH")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.folder, environment = _run_folder(folder)
         self.transcript = open(self.folder / "ngspice.out", "w")
-        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p"], cwd=self.folder,
+        self.process = subprocess.Popen(NGSPICE + ["-p"], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         env=environment, bufsize=0)
         self.pending = b""
