@@ -21,6 +21,8 @@ libs: venv
 signoff-full:
 	signoff run signoff/ogleak-hd.toml
 	signoff run signoff/ogleak-hdll.toml
+	signoff run signoff/shipped-hd.toml
+	signoff run signoff/shipped-hdll.toml
 
 test: venv pending unit ci-libs signoff-ci
 

@@ -67,8 +67,10 @@ First review and probes
    * - R7
      - The kit-leakage gate could never fail.
      - high
-     - Superseded by S4.
-     - pending ``ogleak:kit-leakage:all``
+     - Superseded by S4, R21 and R22: a cell that misses is left out of that corner's library and
+       listed with its medians, and the run fails on a missing, stale or shifted row.
+     - ``tests/test_kit_leakage.py``; the full run and the CI sample of the report Kit comparison
+       of leakage
    * - R8
      - A disable delay to a 50% crossing never ends into a capacitive load.
      - medium
@@ -144,6 +146,40 @@ First review and probes
      - low
      - The fault replaces a NMOS key with an existing PMOS key (release 2).
      - pending ``ogleak:fault:nmos-key-as-pmos``
+   * - R21
+     - The corner-level kit gate judged nothing where every cell is left out: the median of an
+       empty set is nan, and nan above the bound is false.
+     - high
+     - A proof corner at which every cell is left out stands on the list by name with the median
+       over all its cells (and over the CI sample), and the gate fails without that row. The
+       median of no values is an error.
+     - ``tests/test_kit_leakage.py::test_emptied_corner_needs_its_row``,
+       ``test_median_of_nothing_or_garbage_fails``
+   * - R22
+     - A cell was left out only at the corner where the kit was compared, so the signed-off
+       corners of the same process keep leakage from the same models.
+     - high
+     - Not taken as proposed, because the kit's leakage was made with other models (report Kit
+       comparison of leakage, section Cause). Every library of a kit and process whose proof
+       corners leave a cell out names those cells and medians in a header comment, ``ogleak lib``
+       prints it, and the rows stand.
+     - ``tests/test_flow.py::test_cell_that_misses_the_kit_is_written_without_leakage``
+   * - R23
+     - Release 2 writes the proof corners from the fits, yet eight hd proof supplies are no gate
+       point, and ss_n40C_1v28 lies below the lowest training supply of 1.30 V.
+     - high
+     - Release 2 is not built. Every proof-corner supply is to be a gate supply at its own
+       temperature, the training supplies are to start at 1.20 V, and a user corner on the
+       training grid or outside its range is to be flagged.
+     - pending ``ogleak:contributors:proof-supplies``
+   * - R24
+     - Proof libraries held leakage and functions only, so pins had no capacitance there.
+     - medium
+     - Every proof library holds every input pin's capacitance, measured at that corner in the
+       session of its process. einvp_1 pin Z, measured with TE low, comes with einvp_1.
+     - ``tests/test_flow.py::test_proof_corners_join_the_session_of_their_process``; signoff's
+       liberty and arcs items on ``signoff/shipped-hd.toml`` and ``signoff/shipped-hdll.toml``;
+       pending ``ogleak-hd:liberty:sky130_fd_sc_hd__einvp_1/*/present`` for pin Z
 
 Second review
 -------------
@@ -189,8 +225,11 @@ Second review
      - The plan lists missed kit medians on the pending list, which the specification forbids
        for an accuracy gate.
      - high
-     - The kit comparison is not built yet. Its median gate fails CI on every miss.
-     - pending ``ogleak:kit-leakage:all``
+     - A cell whose median misses at a proof corner is written there without leakage, so no
+       written library holds a miss, and the run fails when a written proof library, read back,
+       does. The rows on the pending list name what is left out, not a passing miss.
+     - ``tests/test_kit_leakage.py::test_written_leakage_past_the_bound_fails``,
+       ``test_left_out_cell_whose_leakage_is_written_fails``; the CI sample on every landing
    * - S5
      - With a 10 kOhm pull the enabled einvp_1 output sits far from its rail (tt 1.80 V 25 C:
        0.674 V for a driven high, 0.527 V for a driven low), beyond the 10% threshold before TE
@@ -609,3 +648,99 @@ which are not built.
      - ``tests/test_timing.py::test_step_follows_the_output_edge_not_a_slower_input``,
        ``tests/test_timing_second.py::test_hd_buf_1_transition_under_the_slowest_input``; signoff's
        arcs on the full run ``ogleak 0.1.0 run 2026-12-20T00:56:52Z`` (report Release 1 timing tables)
+
+Review of the kit comparison and the device starts
+--------------------------------------------------
+
+The proof corners and the kit comparison were built as R21 to R24 give them. The cold sessions
+that fell back were probed first, one session at a time with up to three ngspice processes, for
+nine cells of both kits over every proof supply and temperature of their process and over a
+wider grid (K1). One fresh reviewer, given the architecture, R21 to R24, the manual and the
+uncommitted changes, then reviewed the device starts and the kit gate with short ngspice probes
+in a copy of the decks (K2 to K7). The reviewer did not review the full run, the shipped signoff
+configurations, the pin capacitances of the proof libraries or the study module, and judged the
+reset before the transients from the code alone. K8 was found while reading the shipped files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K1
+     - At gmin 1e-16, 7 of 54 sessions of the proof and signed-off grids fell back to gmin
+       stepping or the transient operating point, among them hd o21ai_1 A1&A2&!B1 at every ss
+       supply at -40 C, hdll a21oi_2, mux2i_1, nor3_1 and o21ai_1 at ss -40 C, and hdll nor3_1
+       A&B&!C at ff 1.76 V 100 C. A node between two off PMOS is held only by the junctions'
+       gmin, and Newton moved it 1.5 mV to 16.7 mV per step against a tolerance of about 1.3 mV.
+       ``.nodeset`` cards, ``itl1`` up to 10,000, KLU and a first ``op`` at a larger gmin did not
+       help, because every ``op`` starts afresh. At tt 1.00 V -55 C, hd and hdll nand3_1 and hdll
+       nor3_1 fell back too.
+     - high
+     - Every operating point starts each device from its state's switch-level node levels
+       (``alter ... ic``), floating nodes at half the supply, with ``vntol`` at 10 mV for the
+       operating points. No session of the 54 falls back, nor any at tt 1.00 V -55 C. Where both
+       decks converge, 3,163 points by four currents move by at most 1.2e-4 of themselves
+       (3.0e-13 A on 2.44e-9 A, VGND, hd mux2i_1 ff 1.95 V 100 C), except three VPB currents
+       below the floor that move by 1.25e-16 A, within their Kirchhoff residual. The session
+       time is 3.54 s against 3.47 s.
+     - ``tests/test_device_starts.py``; pending row ``ogleak:gmin:cold-corners`` removed
+   * - K2
+     - The settling sample solved its points again from the same start at the same ``vntol``,
+       so Newton stopped at the same iterate (254 settle points within 0.09 of the bound), and
+       a point accepted by the voltage test alone could not be seen.
+     - medium
+     - The settling sample starts floating nodes at three quarters of the supply. A quarter
+       (and 0.4) of the supply sends hdll nor3_1 A&B&!C at ff 1.76 V 100 C back to gmin
+       stepping. In a probe that repeated every point of all 54 sessions of both kits over the
+       proof and signed-off grids from three quarters, every point met the settling bound.
+     - ``tests/test_device_starts.py::test_settling_sample_starts_floating_nodes_elsewhere``; the
+       full run
+   * - K3
+     - Rows naming no cell of the comparison (``hdll/nand3_l``), a corner that is no proof
+       corner of the kit, or an emptied corner that is no proof corner passed silently.
+     - medium
+     - In the full run and the CI sample every row of a kit of the run must name one of the
+       ten cells or one of that kit's proof corners, and each corner it lists must be a proof
+       corner of the kit.
+     - ``tests/test_kit_leakage.py::test_rows_of_no_cell_or_corner_of_the_kit_fail_in_the_full_run_and_the_ci_sample``
+   * - K4
+     - A transient operating point spoils the later points of its session (hd o21ai_1 ss 1.76 V:
+       10 of 22 points off Kirchhoff by up to 145 times the bound, and !A1&!A2&B1 at 25 C reads
+       2.49e-14 A against 2.127e-14 A), while the manual said that every ``op`` starts afresh.
+       With the starts and ``vntol`` at 1 uV, hdll a21oi_2, mux2i_1, nor3_1 and o21ai_1 at ss
+       1.6 V -40 C still fall back.
+     - low
+     - Any fallback fails its session, as before. The manual now says that a converged ``op``
+       leaves nothing for the next and a transient operating point does.
+     - ``tests/test_spice.py::test_fallback_is_named_by_its_point``
+   * - K5
+     - A state with no positive VPWR and VPB power was excused when the kit comparison left the
+       cell's leakage out.
+     - low
+     - Such a state fails the run whatever the kit comparison says.
+     - ``tests/test_flow.py::test_state_without_positive_power_fails_even_where_the_kit_leaves_its_leakage_out``
+   * - K6
+     - A proof corner with no compared cell (every session of its process failed) raised on an
+       empty median and stopped the run before its libraries and reports.
+     - low
+     - Such a corner is a named failure and the run goes on.
+     - ``tests/test_flow.py::test_proof_corner_without_a_compared_cell_fails_and_the_run_goes_on``
+   * - K7
+     - The report matched gate failures to corners by text, so some failed corners read pass,
+       and a median of 50.05% printed as 50.0%.
+     - low
+     - Gate failures carry their kit and corner, and a median above the bound prints with as
+       many decimals as it needs to stay above it.
+     - ``tests/test_report.py``,
+       ``tests/test_kit_leakage.py::test_a_median_above_the_bound_never_prints_as_the_bound``
+   * - K8
+     - The architecture says that the hdll ss_n40C_1v44 file has no leakage groups. 34 of its
+       324 cells have them, though none of the ten cells does.
+     - low
+     - A shipped file is a proof corner when one of the ten cells holds leakage groups, and
+       the report names the file as holding no leakage data for them.
+     - ``tests/test_shipped.py``

@@ -18,7 +18,7 @@ Data flow
      - writes
    * - kit
      - ``ogleak.kit``, ``ogleak.netlist``, ``ogleak.junctions``
-     - CDL, kit SPICE view (hd), LEF, GDS, shipped Liberty header
+     - CDL, kit SPICE view (hd), LEF, GDS, shipped Liberty (header and leakage values)
      - ``build/netlist/CELL.sp`` with junction areas
    * - simulate
      - ``ogleak.spice``, ``ogleak.measure``, ``ogleak.timing``
@@ -29,16 +29,18 @@ Data flow
      - currents, header, area, function
      - ``build/lib/KIT/LIBRARY.lib`` (``build/ci/lib`` for the CI sample)
    * - prove
-     - ``ogleak.checks``
-     - written Liberty, currents
-     - read-back verdicts, ``build/reports/characterise.md``
+     - ``ogleak.checks``, ``ogleak.report``
+     - written Liberty, currents, shipped leakage
+     - read-back and kit comparison verdicts, ``build/reports/characterise.md``,
+       ``build/reports/kit-leakage.md`` with its histogram ``kit-leakage.png``
 
 Cells and corners
 -----------------
 
 The written libraries hold inv_1, buf_1, nand2_1, nor2_1, nand3_1, nor3_1, a21oi_2, o21ai_1
-and mux2i_1 of both kits, each with its leakage, pin capacitances and NLDM delay and transition
-tables. einvp_1 is not built yet. The CI sample holds inv_1, buf_1, nand2_1
+and mux2i_1 of both kits, each with its pin capacitances, NLDM delay and transition tables and
+its leakage, except at a proof corner where its leakage misses the kit (section Kit comparison
+of leakage). einvp_1 is not built yet. The CI sample holds inv_1, buf_1, nand2_1
 and nand3_1 at tt_025C_1v80 and ff_125C_1v95.
 
 .. list-table::
@@ -75,6 +77,18 @@ and nand3_1 at tt_025C_1v80 and ff_125C_1v95.
 
 A corner outside -40 C to 125 C is marked in its header as extrapolated beyond the range of
 the device models.
+
+Every shipped corner that holds leakage values is also written by ``ogleak run`` as a proof
+corner: 16 hd corners and hdll tt_025C_1v80 and ff_100C_1v95. The hd files
+``ff_n40C_1v95_ccsnoise`` and ``ss_n40C_1v60_ccsnoise`` repeat two of them, which is checked
+state by state for the ten cells, and they are reported as duplicates. hdll ss_n40C_1v44 holds
+no ``leakage_power`` group for any of the ten cells (34 of its 324 cells have one) and
+``cell_leakage_power : 0``, so it is reported as holding no leakage data and is not a proof
+corner. A proof corner is one more supply and temperature in the session of its process. Its
+library holds the functions, the pins with their capacitances and the leakage, and no delay
+tables. tt_025C_1v80 is both a signed-off corner and a proof corner. The CI sample compares its
+cells with the kit at all 18 proof corners from the operating points alone and writes no proof
+library.
 
 Netlists
 --------
@@ -138,6 +152,23 @@ temperatures and states inside ``.control``. Inputs and rails are ideal sources,
 left open. gmin sits in parallel with every junction, so it is set as low as every session
 converges without a fallback.
 
+Every operating point starts each device from the switch-level node levels of its state. The
+drain, gate and bulk voltages against the source are set with ``alter DEVICE ic = [ vds vgs
+vbs ]`` on the BSIM4 instance inside the kit's device subcircuit, and a node that floats between
+off devices starts at half the supply. ``vntol`` is 10 mV during the operating points. A node
+between two off PMOS is held only by the junctions' gmin, and Newton moves it by 1.5 mV to
+17 mV per step, which the default 1 uV never accepts (hd o21ai_1 A1&A2&!B1 at ss -40 C).
+From ngspice's own start, Newton wanders to 4 V on an internal node of hdll nor3_1 (A&B&!C at
+ff 1.76 V 100 C). These and the other sessions of design review K1 and K4 fell back to gmin
+stepping or the transient operating point before. An ``op`` that converged leaves nothing for
+the next, which starts again from its own device starts, so an operating point at a larger gmin
+cannot serve as the start. A transient operating point does leave its state behind and spoils
+the later points of the session, which is one more reason why any fallback fails the session.
+Before the transients, ``vntol`` returns to 1 uV and every device start is cleared. The
+settling sample below starts its floating nodes at three quarters of the supply instead. From
+the same start Newton would stop at the same iterate, so the check could not see a point that
+the voltage test alone accepted (design review K2).
+
 ngspice reports a fallback that succeeded (dynamic, true or spice3 gmin stepping, source stepping,
 the transient operating point) only as a note on standard error, and its point then looks like
 any other. ngspice therefore runs under ``stdbuf -oL -eL`` with standard error merged into its
@@ -155,8 +186,8 @@ note, and any error line, fails the session with the deck and the point named.
    * - Kirchhoff
      - sum of source currents within 1e-3 of the largest plus 1e-15 A
    * - settling
-     - six fixed points solved again at ``abstol=1e-17`` move by at most 1e-3 of the current
-       plus 1e-15 A
+     - six fixed points solved again at ``abstol=1e-17``, with every floating node started at
+       three quarters of the supply, move by at most 1e-3 of the current plus 1e-15 A
 
 A session that fails a check leaves its cell out of the libraries and fails the run. Passing
 sessions are cached in ``build/cache`` under the hash of the deck with its includes expanded,
@@ -292,6 +323,11 @@ and per pin and arc:
        pin with ``timing_sense``, ``timing_type : combinational``, ``cell_rise``, ``cell_fall``,
        ``rise_transition`` and ``fall_transition``
 
+A proof corner that is not signed off has no ``lu_table_template``, ``max_capacitance`` or
+``timing`` group. A cell whose leakage misses the kit at a proof corner (section Kit comparison
+of leakage) is written there without ``leakage_power``, ``leakage_current`` and
+``cell_leakage_power``, with its function, pins and capacitances.
+
 The VPB power goes into the VPWR group because OpenSTA 3.1.0 ``report_power`` counts only groups
 related to the primary power pin. OpenSTA also replaces a group of zero or less with
 ``cell_leakage_power``, so a state whose VPWR and VPB power is not positive leaves its cell out of
@@ -303,6 +339,48 @@ VPB power, or a transient measurement failed) is written as ``LIBRARY.lib.incomp
 left-out cells named in its first comments, and a file under the normal name is removed. The run
 fails. A cell left out on a row of ``signoff/pending`` (section Timing tables) leaves the library
 under its normal name, with the cell named in a first comment.
+
+Kit comparison of leakage
+-------------------------
+
+The kits' shipped ``leakage_power`` values are the independent reference of release 1. For each
+cell and proof corner, every state's written ``leakage_power`` (VDD times the VPWR and VPB
+current) is compared with the shipped value of the same ``when``, and the relative error is
+taken against the shipped value. The cell's figure at that corner is the median over its states,
+and the corner's figure is the median over its cells, written or left out. A state missing on
+either side, a shipped ``when`` that is not a product of the cell's input literals, or a shipped
+value that is not positive is an error naming it, and the run fails.
+
+A cell whose median exceeds 50% has its ``leakage_power``, ``leakage_current`` and
+``cell_leakage_power`` left out of that corner's library. It stands on ``signoff/pending`` with
+every corner that it misses and its median there:
+
+.. code-block:: text
+
+   ogleak:kit-leakage:hd/nand3_1  leakage left out at ff_100C_1v65 (88.2%), ...
+
+A proof corner at which every cell is left out stands on the list by name too. Its row gives the
+median over all cells of the full run and, where the CI sample's cells are all left out as well,
+the median over the CI sample (``... with a median of 99.1% over all cells and 99.2% over the CI
+sample``). The full run and the CI sample each judge their own figure, and a run of chosen cells
+judges no corner row.
+
+The gate fails the run in these cases:
+
+* a cell or corner that misses has no row,
+* a row names a cell or corner that now passes, a median more than one point from the one
+  measured, or a corner that is not a proof corner of the run,
+* a written library at a proof corner, read back with the read-back's own parser, holds leakage
+  of a left-out cell or of any cell whose written states miss the kit by more than 50%.
+
+The kit ships no values at the signed-off corners other than tt_025C_1v80, so those libraries
+keep every cell's leakage, which signoff and the read-back judge against ngspice on the same
+models. Every written library of a kit and process whose proof corners leave a cell out carries
+a header comment ``kit comparison: the kit comparison of leakage leaves out, at the proof
+corners of process P, CELL at CORNER MEDIAN, ...``, and ``ogleak lib`` prints the same line for
+the process of its corner. ``ogleak run`` writes the comparison to ``build/reports/kit-leakage.md``
+with ``kit-leakage.json`` and the histogram ``kit-leakage.png``. The committed report Kit
+comparison of leakage gives the figures of the last full run with their measured cause.
 
 Own checks
 ----------
@@ -328,6 +406,10 @@ Every own check lives in ``ogleak.checks``.
    * - states below the floor
      - ``ogleak run``
      - VPWR and VPB current below 1e-15 A at gmin 1e-16 and at gmin 1e-17
+   * - kit comparison of leakage
+     - ``ogleak run``
+     - median error per cell and proof corner at most 50% for what is written, every miss and
+       every emptied corner on ``signoff/pending`` with its median within one point
 
 The read-back reads the written file with its own parser and takes ``leakage_power_unit`` and
 ``current_unit`` from the written header through its own unit table, never through the writer's,
@@ -346,8 +428,9 @@ Command line
    * - command
      - does
    * - ``ogleak run [--ci] [--kit K] [--cell C]``
-     - characterises the built cells at the signed-off corners (``--ci``: the CI sample under
-       ``build/ci``) and runs the own checks. With ``--cell`` the libraries go to
+     - characterises the built cells at the signed-off and proof corners (``--ci``: the CI
+       sample under ``build/ci``, with the proof corners compared and not written) and runs the
+       own checks. With ``--cell`` the libraries go to
        ``build/cells``, so that a library of chosen cells never replaces a full one
    * - ``ogleak write [--ci]``
      - the same without the checks
@@ -355,6 +438,9 @@ Command line
      - one own check
    * - ``ogleak lib --kit K --process P --vdd V --temp T``
      - one library at a corner of your own, under ``build/user``
+   * - ``python -m ogleak.study [--kit K] [--cell C] [--variant V]``
+     - the study runs behind the cause of the kit comparison: the proof corners solved on other
+       model sets and netlists, under ``build/study``. It writes no library
 
 ``ogleak lib`` checks its corner before anything is simulated. The supply must lie between
 1.00 V and 2.00 V in whole steps of 10 mV, and the temperature between -55 C and 175 C in whole
@@ -362,9 +448,13 @@ degrees, because the library's name holds the corner to that resolution. The ran
 against mistyped arguments (18 for 1.8), set around the kits' own corners (1.28 V to 1.95 V,
 -40 C to 100 C). A temperature outside -40 C to 125 C is accepted and marked extrapolated.
 
-A corner inside that range can still fail: at gmin 1e-16 some sessions of the coldest corners
-need a convergence fallback (hd ss at 1.28 V and -40 C, tt at 1.00 V and -55 C), and those
-sessions fail as any other does.
+A session that still needs a convergence fallback fails as any other does. With the device
+starts of section Leakage session, every cell of both kits converges at tt 1.00 V -55 C, which
+the default start did not (hd and hdll nand3_1, hdll nor3_1), in the probes of design review K1.
+
+``ogleak lib`` also solves the proof corners of its corner's process and prints the kit
+comparison's line for that process (section Kit comparison of leakage), which its library
+carries in its header. It judges no pending row.
 
 A missing ``PDK_ROOT``, a kit file that does not read or a refused corner ends the command with
 one line on standard error naming the item, and exit code 2. An argument that the parser

@@ -169,6 +169,11 @@ def readback(path, cells, vdd):
         if cell.name not in written:
             report.failures.append(f"{cell.name}: not in the library")
             continue
+        if not cell.leakage:
+            report.compared += 1
+            if written[cell.name].states or written[cell.name].mean is not None:
+                report.failures.append(f"{cell.name}: leakage left out by the kit comparison, yet written")
+            continue
         by_when = {}
         for group in written[cell.name].states:
             key = canonical_when(group.when)
@@ -279,7 +284,7 @@ def listed_floor_states(text):
     return listed
 
 
-_LEFT_OUT_ROW = re.compile(r"^(ci|ogleak)-(hd|hdll):liberty:sky130_fd_sc_(hd|hdll)__(\w+)/(\w+)/present\s+\S")
+_LEFT_OUT_ROW = re.compile(r"^(ci|ogleak|shipped)-(hd|hdll):liberty:sky130_fd_sc_(hd|hdll)__(\w+)/(\w+)/present\s+\S")
 
 
 def listed_left_out(text, configuration):
@@ -538,3 +543,259 @@ def area_differences(written_text, extracted_devices, cell):
                 model, net = key
                 differences.append(f"{model} {net} junction {label}: written {first:.6g}, layout {second:.6g}")
     return differences
+
+
+# kit comparison of leakage
+
+# a cell whose median error at a proof corner exceeds this has its leakage left out there
+KIT_BOUND = 0.50
+
+# a pending row's median may differ from the measured one by a point
+ROW_TOLERANCE = 0.01
+
+
+def median(values):
+    """Median of a list of numbers, the mean of the middle pair for an even count."""
+    values = list(values)
+    if not values:
+        raise CheckError("a median of no values is undefined")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise CheckError(f"a median of {values!r} needs finite numbers")
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    if len(ordered) % 2:
+        return ordered[middle]
+    return (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def _keyed(powers, where, side):
+    keyed = {}
+    for when, value in powers.items():
+        try:
+            key = canonical_when(when)
+        except CheckError as error:
+            raise CheckError(f"{where}: {side} {error}") from None
+        if key in keyed:
+            raise CheckError(f"{where}: {side} when {when!r} is given twice")
+        keyed[key] = (when, value)
+    return keyed
+
+
+def state_errors(written, shipped, where):
+    """Relative error of each state's written leakage_power against the shipped value of the same when.
+
+    Both sides map a when string to watts. A state on one side only, a when that does not
+    parse, or a shipped value that is not positive is an error naming it."""
+    mine = _keyed(written, where, "written")
+    theirs = _keyed(shipped, where, "shipped")
+    for key in sorted(set(mine) ^ set(theirs), key=sorted):
+        side, other = ("written", "shipped") if key in mine else ("shipped", "written")
+        when = (mine.get(key) or theirs.get(key))[0]
+        raise CheckError(f"{where}: state {when} is {side} and not {other}")
+    errors = {}
+    for key in sorted(theirs, key=sorted):
+        when, reference = theirs[key]
+        value = mine[key][1]
+        for label, number in (("written", value), ("shipped", reference)):
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                raise CheckError(f"{where}: {label} value of {when} is {number!r}, not a number")
+        if not reference > 0:
+            raise CheckError(f"{where}: shipped value of {when} is {reference!r}, so it has no relative error")
+        errors[when] = abs(value - reference) / reference
+    if not errors:
+        raise CheckError(f"{where}: no state to compare")
+    return errors
+
+
+@dataclass
+class KitComparison:
+    """The kit comparison of one kit and proof corner, medians per short cell name."""
+    kit: str
+    corner: str
+    errors: dict = field(default_factory=dict)
+    medians: dict = field(default_factory=dict)
+
+    def add(self, cell, written, shipped):
+        where = f"{self.kit} {self.corner} {cell}"
+        self.errors[cell] = state_errors(written, shipped, where)
+        self.medians[cell] = median(self.errors[cell].values())
+
+    @property
+    def left_out(self):
+        return sorted(cell for cell, value in self.medians.items() if value > KIT_BOUND)
+
+    @property
+    def emptied(self):
+        return bool(self.medians) and len(self.left_out) == len(self.medians)
+
+    @property
+    def overall(self):
+        """The median over the cells of the corner, written or left out."""
+        return median(self.medians.values())
+
+
+def percent(share):
+    """A share in percent to one decimal, or more where a median above the bound would print as it."""
+    for digits in (1, 2, 3, 4):
+        text = f"{share * 100:.{digits}f}"
+        if not share > KIT_BOUND or float(text) > KIT_BOUND * 100:
+            return text + "%"
+    return text + "%"
+
+
+_KIT_ROW = re.compile(r"^ogleak:kit-leakage:(\w+)/(\S+)\s+(\S.*)$")
+_CORNER_NAME = re.compile(r"^(tt|ss|ff)_(n?\d+)C_(\d)v(\d\d)$")
+_CORNER_MEDIAN = re.compile(r"\b((?:tt|ss|ff)_n?\d+C_\dv\d\d) \((\d+(?:\.\d+)?)%\)")
+# the median of an emptied corner, over all cells of the full run or over the CI sample
+_SCOPE_MEDIAN = {"ogleak": re.compile(r"\b(\d+(?:\.\d+)?)% over all cells\b"),
+                 "ci": re.compile(r"\b(\d+(?:\.\d+)?)% over the CI sample\b")}
+
+
+@dataclass
+class KitRows:
+    cells: dict = field(default_factory=dict)
+    corners: dict = field(default_factory=dict)
+
+
+def listed_kit_rows(text):
+    """The kit comparison's rows of the pending list.
+
+    cells maps (kit, short cell) to {corner: median}, corners maps (kit, corner) to
+    {configuration: median} for the configurations ogleak (all cells) and ci (the CI sample)."""
+    rows = KitRows()
+    for line in text.splitlines():
+        match = _KIT_ROW.match(line)
+        if not match:
+            continue
+        kit_name, item, reason = match.groups()
+        if kit_name not in kit.KITS:
+            raise CheckError(f"pending row names kit {kit_name}, which is not one of {', '.join(kit.KITS)}: "
+                             f"{line[:80]}")
+        if (kit_name, item) in rows.cells or (kit_name, item) in rows.corners:
+            raise CheckError(f"pending row ogleak:kit-leakage:{kit_name}/{item} is given twice")
+        if _CORNER_NAME.match(item):
+            figures = {scope: float(found.group(1)) / 100 for scope, pattern in _SCOPE_MEDIAN.items()
+                       for found in [pattern.search(reason)] if found}
+            if not figures:
+                raise CheckError(f"pending row ogleak:kit-leakage:{kit_name}/{item} gives no median over all "
+                                 f"cells or over the CI sample")
+            rows.corners[kit_name, item] = figures
+            continue
+        missed = {}
+        for corner, value in _CORNER_MEDIAN.findall(reason):
+            if corner in missed:
+                raise CheckError(f"pending row ogleak:kit-leakage:{kit_name}/{item} names {corner} twice")
+            missed[corner] = float(value) / 100
+        if not missed:
+            raise CheckError(f"pending row ogleak:kit-leakage:{kit_name}/{item} names no corner with its median")
+        rows.cells[kit_name, item] = missed
+    return rows
+
+
+@dataclass(frozen=True)
+class KitFailure:
+    kit: str
+    corner: str | None
+    text: str
+
+    def __str__(self):
+        return self.text
+
+
+def kit_gate(comparisons, rows, configuration, proof=None, cells=()):
+    """Failures of the kit comparison against the pending list's rows, as KitFailure.
+
+    comparisons are the KitComparison of this run. A cell's row is judged at the corners and
+    cells of this run, and a corner's row only for configuration ogleak (every cell) or ci.
+    For those two, proof maps each kit of the run to the names of its proof corners, and a row
+    of such a kit naming neither one of cells nor one of those corners fails."""
+    failures = []
+    measured = {(item.kit, item.corner): item for item in comparisons}
+    compared = {(item.kit, cell) for item in comparisons for cell in item.medians}
+
+    def fail(kit_name, corner, text):
+        failures.append(KitFailure(kit_name, corner, text))
+
+    for item in comparisons:
+        for cell, value in sorted(item.medians.items()):
+            listed = rows.cells.get((item.kit, cell), {}).get(item.corner)
+            where = f"{item.kit} {cell} at {item.corner}"
+            if value > KIT_BOUND and listed is None:
+                fail(item.kit, item.corner, f"{where}: median {percent(value)} misses the kit and has no pending "
+                                            f"row ogleak:kit-leakage:{item.kit}/{cell} naming the corner")
+            elif value > KIT_BOUND and abs(listed - value) > ROW_TOLERANCE:
+                fail(item.kit, item.corner, f"{where}: median {percent(value)}, but its pending row gives "
+                                            f"{percent(listed)}")
+            elif value <= KIT_BOUND and listed is not None:
+                fail(item.kit, item.corner, f"{where}: median {percent(value)} passes, but its pending row still "
+                                            f"lists it at {percent(listed)}")
+
+        if configuration in _SCOPE_MEDIAN:
+            listed = rows.corners.get((item.kit, item.corner), {}).get(configuration)
+            where = f"{item.kit} {item.corner}"
+            if item.emptied and listed is None:
+                fail(item.kit, item.corner, f"{where}: every cell is left out (median {percent(item.overall)}) "
+                                            f"and no pending row ogleak:kit-leakage:{item.kit}/{item.corner} gives it")
+            elif item.emptied and abs(listed - item.overall) > ROW_TOLERANCE:
+                fail(item.kit, item.corner, f"{where}: every cell is left out with median "
+                                            f"{percent(item.overall)}, but its pending row gives {percent(listed)}")
+            elif not item.emptied and listed is not None:
+                fail(item.kit, item.corner, f"{where}: not every cell is left out, but its pending row says so")
+
+    for (kit_name, cell), missed in sorted(rows.cells.items()):
+        if (kit_name, cell) not in compared:
+            continue
+        for corner in sorted(missed):
+            if (kit_name, corner) not in measured:
+                fail(kit_name, None, f"pending row ogleak:kit-leakage:{kit_name}/{cell} names {corner}, which is "
+                                     f"not a proof corner of this run")
+
+    if configuration in _SCOPE_MEDIAN and proof is not None:
+        for (kit_name, cell), missed in sorted(rows.cells.items()):
+            if kit_name not in proof:
+                continue
+            if cell not in cells:
+                fail(kit_name, None, f"pending row ogleak:kit-leakage:{kit_name}/{cell} names no cell of the kit "
+                                     f"comparison ({' '.join(cells)})")
+            for corner in sorted(set(missed) - set(proof[kit_name])):
+                if (kit_name, cell) not in compared:
+                    fail(kit_name, None, f"pending row ogleak:kit-leakage:{kit_name}/{cell} names {corner}, which "
+                                         f"is not a proof corner of {kit_name}")
+        for kit_name, corner in sorted(rows.corners):
+            if kit_name in proof and corner not in proof[kit_name]:
+                fail(kit_name, None, f"pending row ogleak:kit-leakage:{kit_name}/{corner} names no proof corner of "
+                                     f"{kit_name}")
+    return failures
+
+
+def written_kit_leakage(path, kit_name, corner, shipped, left_out):
+    """Failures of a written library at a proof corner: leakage of a left-out cell, or of a cell
+    whose written states miss the kit by more than the bound.
+
+    shipped maps full cell names to {when: watts}, left_out holds full cell names."""
+    failures = []
+    written = read_library(path)
+    for name in sorted(written):
+        cell = written[name]
+        held = bool(cell.states) or cell.mean is not None
+        if name in left_out:
+            if held:
+                failures.append(f"{Path(path).name} {name}: left out at {corner}, but the library holds its leakage")
+            continue
+        if not held:
+            continue
+        if name not in shipped:
+            failures.append(f"{Path(path).name} {name}: holds leakage that has no shipped value to compare")
+            continue
+        powers = {}
+        for state in cell.states:
+            if set(state.power) != {"VPWR"}:
+                failures.append(f"{Path(path).name} {name} {state.when}: leakage_power related to "
+                                f"{sorted(state.power)}, not VPWR alone")
+                continue
+            powers[state.when] = state.power["VPWR"]
+        value = median(state_errors(powers, shipped[name], f"{kit_name} {corner} {name}").values())
+        if value > KIT_BOUND:
+            failures.append(f"{Path(path).name} {name}: holds leakage whose median error against the kit is "
+                            f"{percent(value)}, above {percent(KIT_BOUND)}")
+    return failures

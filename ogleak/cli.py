@@ -5,7 +5,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from ogleak import __version__, checks, corners, flow, junctions, kit, liberty, logic, measure, netlist, spice
+from ogleak import __version__, checks, corners, flow, junctions, kit, liberty, logic, measure, netlist, report, spice
 
 ERRORS = (kit.KitError, corners.CornerError, netlist.NetlistError, junctions.JunctionError, spice.SpiceError,
           spice.CacheError, measure.MeasureError, liberty.LibertyError, checks.CheckError, logic.LogicError,
@@ -30,8 +30,10 @@ def plan_from(arguments):
         raise corners.CornerError(f"cell {unknown[0]} is not one of the built cells ({' '.join(flow.BUILT_CELLS)})")
     chosen = corners.CI if arguments.ci else corners.SIGNED_OFF
     configuration = None if arguments.cell else "ci" if arguments.ci else "ogleak"
-    return flow.Plan(build=build, kits=tuple(arguments.kit or kit.KITS), cells=cells, corners=chosen,
-                     workers=arguments.workers, configuration=configuration)
+    kits = tuple(arguments.kit or kit.KITS)
+    # the CI sample compares its operating points with the kit and writes no proof library
+    return flow.Plan(build=build, kits=kits, cells=cells, corners=chosen, workers=arguments.workers,
+                     configuration=configuration, proof_processes=corners.PROCESSES, proof_libraries=not arguments.ci)
 
 
 def summary(outcome, plan, path, details):
@@ -73,19 +75,29 @@ def command_run(arguments, check=True):
     details = provenance(arguments)
     flow.say(f"{details['run']}: {len(plan.kits)} kits, {len(plan.cells)} cells, "
              f"{len(plan.corners)} corners, {plan.workers} workers")
-    listed = ()
+    listed, rows = (), None
     if check or plan.configuration:
         pending = Path("signoff/pending")
         try:
             text = pending.read_text()
         except OSError as error:
             raise checks.CheckError(f"{pending} cannot be read ({error.strerror}), so its rows cannot be tied to "
-                                    f"the check of states below the floor or to the cells left out") from None
+                                    f"the check of states below the floor, the kit comparison or the cells left "
+                                    f"out") from None
         listed = checks.listed_floor_states(text) if check else ()
+        rows = checks.listed_kit_rows(text) if check else None
         if plan.configuration:
-            plan.left_out = frozenset(checks.listed_left_out(text, plan.configuration))
-    outcome = flow.characterise(plan, details, check=check, listed=listed)
+            # the proof libraries of a full run stand under the shipped configurations
+            names = (plan.configuration, "shipped") if plan.configuration == "ogleak" else (plan.configuration,)
+            plan.left_out = frozenset().union(*(checks.listed_left_out(text, name) for name in names))
+    outcome = flow.characterise(plan, details, check=check, listed=listed, kit_rows=rows)
     summary(outcome, plan, plan.build / "reports" / "characterise.md", details)
+    if outcome.comparisons:
+        shipped = [item for kit_name in plan.kits for item in kit.shipped_files(kit_name)]
+        written = report.kit_leakage(outcome.comparisons, outcome.kit_failures, details,
+                                     plan.build / "reports" / "kit-leakage.md",
+                                     plan.build / "reports" / "kit-leakage.png", shipped)
+        flow.say(f"kit comparison report: {written}")
     flow.say(f"{outcome.sessions} sessions, {outcome.model_loads} model loads, {outcome.seconds:.0f} s")
     for failure in outcome.failures:
         flow.say(f"FAIL {failure}")
@@ -106,12 +118,17 @@ def command_check(arguments):
 
 def command_lib(arguments):
     corner = corners.user_corner(arguments.process, arguments.vdd, arguments.temp)
+    # the proof corners of the same process give the kit comparison that the library names
     plan = flow.Plan(build=Path(arguments.out), kits=(arguments.kit,), cells=flow.BUILT_CELLS,
-                     corners=(corner,), workers=arguments.workers)
+                     corners=(corner,), workers=arguments.workers, proof_processes=(corner.process,))
     details = provenance(arguments)
     if corner.extrapolated:
         flow.say(f"{corner.name}: {corners.EXTRAPOLATED_NOTE}")
     outcome = flow.characterise(plan, details, check=True)
+    note = flow.kit_note(outcome, arguments.kit, corner.process)
+    flow.say(f"{corner.name}: {note}" if note else
+             f"{corner.name}: the kit comparison of leakage leaves no cell out at the proof corners of process "
+             f"{corner.process}")
     for failure in outcome.failures:
         flow.say(f"FAIL {failure}")
     return 1 if outcome.failures else 0

@@ -25,6 +25,10 @@ class Plan:
     workers: int = 1
     configuration: str = None
     left_out: frozenset = frozenset()
+    proof: dict = field(default_factory=dict)
+    proof_libraries: bool = False
+    # processes whose shipped proof corners are read at the start of the run
+    proof_processes: tuple = ()
 
     @property
     def netlists(self):
@@ -38,6 +42,18 @@ class Plan:
     def libraries(self):
         return self.build / "lib"
 
+    def proof_corners(self, kit_name):
+        """The shipped corners of a kit at which its leakage is compared with the kit."""
+        return tuple(self.proof.get(kit_name, ()))
+
+    def written_corners(self, kit_name):
+        """Corners whose library is written: the plan's, then the proof corners it lacks."""
+        chosen = list(self.corners)
+        if self.proof_libraries:
+            names = {corner.name for corner in chosen}
+            chosen += [corner for corner in self.proof_corners(kit_name) if corner.name not in names]
+        return tuple(chosen)
+
 
 @dataclass
 class Outcome:
@@ -50,10 +66,32 @@ class Outcome:
     timing: dict = field(default_factory=dict)
     fresh: set = field(default_factory=set)
     listed: list = field(default_factory=list)
+    comparisons: list = field(default_factory=list)
+    kit_failures: list = field(default_factory=list)
 
 
 def say(text):
     print(text, flush=True)
+
+
+def proof_corners(kits):
+    """The shipped corners of each kit that hold leakage values."""
+    chosen = {}
+    for kit_name in kits:
+        found = []
+        for shipped in kit.proof_corners(kit_name):
+            corner = corners.Corner(shipped.process, shipped.vdd, shipped.temp)
+            if corner.name != shipped.corner_name:
+                raise kit.KitError(f"{shipped.path.name}: corner {shipped.corner_name} reads as {corner.name}")
+            found.append(corner)
+        chosen[kit_name] = tuple(found)
+    return chosen
+
+
+def find_proof(plan):
+    if plan.proof_processes and not plan.proof:
+        plan.proof = {kit_name: tuple(corner for corner in found if corner.process in plan.proof_processes)
+                      for kit_name, found in proof_corners(plan.kits).items()}
 
 
 def read_cells(plan):
@@ -115,20 +153,30 @@ def netlist_check(folder, extracted):
 
 def sessions(plan, cells, paths):
     """One session per kit, cell and process; the first corner of a process in the plan is
-    the one at which its grids are chosen."""
+    the one at which its grids are chosen.
+
+    The proof corners of the kit are more supplies and temperatures of the same session, and
+    get pin capacitances where their libraries are written."""
     jobs = []
     thresholds = {kit_name: timing.Thresholds.from_header(kit.read_header(kit_name)) for kit_name in plan.kits}
     for process in corners.PROCESSES:
         chosen = [corner for corner in plan.corners if corner.process == process]
-        if not chosen:
-            continue
-        supplies = tuple(sorted({corner.vdd for corner in chosen}))
-        temperatures = tuple(sorted({corner.temp for corner in chosen}))
         timed = tuple((corner.vdd, corner.temp) for corner in chosen)
         for (kit_name, short), cell in cells.items():
+            proof = [corner for corner in plan.proof_corners(kit_name) if corner.process == process]
+            solved = chosen + proof
+            if not solved:
+                continue
+            pins_only = ()
+            if plan.proof_libraries and timed:
+                pins_only = tuple(dict.fromkeys((corner.vdd, corner.temp) for corner in proof
+                                                if (corner.vdd, corner.temp) not in timed))
+            timed_here = short in TIMED_CELLS and timed
             jobs.append((kit_name, short, spice.Session(
-                cell, process, supplies, temperatures, paths[kit_name, short],
-                timed=timed if short in TIMED_CELLS else (), thresholds=thresholds[kit_name])))
+                cell, process, tuple(sorted({corner.vdd for corner in solved})),
+                tuple(sorted({corner.temp for corner in solved})), paths[kit_name, short],
+                timed=timed if timed_here else (), thresholds=thresholds[kit_name],
+                pins_only=pins_only if timed_here else ())))
     return jobs
 
 
@@ -203,9 +251,10 @@ def floor_check(plan, cells, paths, outcome, listed=()):
 
     listed holds the states of the pending list's tool rows that this check stands in for."""
     chosen = {}
+    missed = kit_left_out(outcome)
     for (kit_name, short, process), points in outcome.results.items():
-        wanted = {(round(corner.vdd, 6), round(corner.temp, 6)) for corner in plan.corners
-                  if corner.process == process}
+        wanted = {(round(corner.vdd, 6), round(corner.temp, 6)) for corner in plan.written_corners(kit_name)
+                  if corner.process == process and (kit_name, short, corner.name) not in missed}
         for point in points:
             supplied = point.delivered("vvpwr") + point.delivered("vvpb")
             if point.key[:2] in wanted and abs(supplied) < measure.FLOOR:
@@ -230,7 +279,8 @@ def floor_check(plan, cells, paths, outcome, listed=()):
         say(f"floor {item}: VPWR and VPB {session:.3e} A at gmin {spice.SESSION_GMIN:g}, "
             f"{lower_current:.3e} A at gmin {spice.FLOOR_GMIN:g}")
     judged = {state for state, (item, _, _) in zip(states, figures) if item not in report.failed}
-    unbacked = checks.unbacked_rows(listed, judged, plan.kits, plan.cells, {corner.name for corner in plan.corners})
+    written = {corner.name for kit_name in plan.kits for corner in plan.written_corners(kit_name)}
+    unbacked = checks.unbacked_rows(listed, judged, plan.kits, plan.cells, written)
     for line in unbacked:
         say(f"FAIL floor {line}")
     missing = [" ".join(key) for key, _ in jobs if key not in lower]
@@ -271,6 +321,51 @@ def cell_data(kit_name, cell, corner, points, cell_timing=None):
     return data
 
 
+def compare_with_kit(plan, cells, outcome):
+    """The kit comparison of every cell at every proof corner, from the powers as they are written."""
+    for kit_name in plan.kits:
+        for corner in plan.proof_corners(kit_name):
+            chosen = [short for short in plan.cells if (kit_name, short, corner.process) in outcome.results]
+            comparison = checks.KitComparison(kit_name, corner.name)
+            try:
+                if not chosen:
+                    raise checks.CheckError("no cell has operating points to compare")
+                shipped = kit.shipped_leakage(kit_name, corner.name, [cells[kit_name, short].name for short in chosen])
+                for short in chosen:
+                    data = cell_data(kit_name, cells[kit_name, short], corner,
+                                     outcome.results[kit_name, short, corner.process])
+                    written = {state.when: corner.vdd * sum(state.currents[pin] for pin in kit.SUPPLY_PINS)
+                               for state in data.states}
+                    comparison.add(short, written, shipped[data.name])
+            except (kit.KitError, checks.CheckError) as error:
+                outcome.failures.append(f"kit comparison {kit_name} {corner.name}: {error}")
+                say(f"kit comparison {kit_name} {corner.name}: FAIL, {error}")
+                continue
+            outcome.comparisons.append(comparison)
+            left = ", ".join(f"{short} {checks.percent(comparison.medians[short])}" for short in comparison.left_out)
+            say(f"kit comparison {kit_name} {corner.name}: median over {len(comparison.medians)} cells "
+                f"{checks.percent(comparison.overall)}, leakage left out of {left or 'no cell'}")
+
+
+def kit_left_out(outcome):
+    """(kit, short cell, corner name) of every cell whose leakage misses the kit at a proof corner."""
+    return {(item.kit, short, item.corner) for item in outcome.comparisons for short in item.left_out}
+
+
+def kit_note(outcome, kit_name, process):
+    """The header comment of the libraries of a kit and process whose proof corners leave a cell out."""
+    missed = {}
+    for item in outcome.comparisons:
+        if item.kit == kit_name and item.corner.startswith(process + "_"):
+            for short in item.left_out:
+                missed.setdefault(short, []).append(f"{item.corner} {checks.percent(item.medians[short])}")
+    if not missed:
+        return None
+    cells_text = "; ".join(f"{short} at {', '.join(found)}" for short, found in sorted(missed.items()))
+    return (f"the kit comparison of leakage leaves out, at the proof corners of process {process}, {cells_text} "
+            f"(median error against the kit, reports/kit-leakage.md)")
+
+
 INCOMPLETE = ".incomplete"
 
 
@@ -279,9 +374,10 @@ def library_path(plan, kit_name, corner):
 
 
 def write_libraries(plan, cells, outcome, provenance):
+    missed = kit_left_out(outcome)
     for kit_name in plan.kits:
         header = kit.read_header(kit_name)
-        for corner in plan.corners:
+        for corner in plan.written_corners(kit_name):
             data, left_out = [], []
             for short in plan.cells:
                 points = outcome.results.get((kit_name, short, corner.process))
@@ -300,13 +396,15 @@ def write_libraries(plan, cells, outcome, provenance):
                         left_out.append((short, f"a transient measurement failed: {reason}", not stopped))
                         continue
                 data.append(cell_data(kit_name, cells[kit_name, short], corner, points, cell_timing))
+                data[-1].leakage = (kit_name, short, corner.name) not in missed
                 drawn = [state.when for state in data[-1].states
                          if not state.currents["VPWR"] + state.currents["VPB"] > 0]
                 if drawn:
                     data.pop()
                     left_out.append((short, f"VPWR and VPB deliver no positive power in {', '.join(drawn)}", False))
                     continue
-                say(f"{kit_name} {corner.name} {short}: {len(data[-1].states)} states")
+                kept = f"{len(data[-1].states)} states" if data[-1].leakage else "leakage left out by the kit comparison"
+                say(f"{kit_name} {corner.name} {short}: {kept}")
 
             # a library that lacks a planned cell never takes the normal name, and an older
             # complete one is removed so that it cannot pass for this run's result
@@ -314,6 +412,9 @@ def write_libraries(plan, cells, outcome, provenance):
             path.parent.mkdir(parents=True, exist_ok=True)
             partial = path.with_name(path.name + INCOMPLETE)
             details = dict(provenance)
+            note = kit_note(outcome, kit_name, corner.process)
+            if note:
+                details["kit comparison"] = note
             # a cell left out on a row of the pending list leaves the library complete as planned
             unlisted = []
             for short, reason, excusable in left_out:
@@ -355,7 +456,36 @@ def readback(plan, libraries):
     return failures
 
 
-def characterise(plan, provenance, check=True, listed=()):
+def kit_gate(plan, outcome, rows):
+    """The kit comparison against the pending list, and every written library at a proof corner
+    read back and compared with the kit again."""
+    proof = {kit_name: [corner.name for corner in plan.proof_corners(kit_name)] for kit_name in plan.kits}
+    failures = checks.kit_gate(outcome.comparisons, rows, plan.configuration, proof, ALL_CELLS)
+    missed = kit_left_out(outcome)
+    judged = 0
+    for kit_name, corner, path, data in outcome.libraries:
+        if corner.name not in proof[kit_name]:
+            continue
+        names = [cell.name for cell in data]
+        left_out = {kit.full_name(kit_name, short) for owner, short, name in missed
+                    if owner == kit_name and name == corner.name}
+        try:
+            shipped = kit.shipped_leakage(kit_name, corner.name, names)
+            found = checks.written_kit_leakage(path, kit_name, corner.name, shipped, left_out)
+        except (kit.KitError, checks.CheckError) as error:
+            found = [f"{path.name}: {error}"]
+        failures += [checks.KitFailure(kit_name, corner.name, text) for text in found]
+        judged += 1
+    for failure in failures:
+        say(f"FAIL kit comparison: {failure}")
+    left = sum(len(item.left_out) for item in outcome.comparisons)
+    say(f"kit comparison: {len(outcome.comparisons)} proof corners, {left} cell corners left out, "
+        f"{judged} written proof libraries read back, {'FAIL' if failures else 'pass'}")
+    outcome.kit_failures += failures
+    return [f"kit comparison {failure}" for failure in failures]
+
+
+def characterise(plan, provenance, check=True, listed=(), kit_rows=None):
     started = time.monotonic()
     outcome = Outcome()
     if check:
@@ -363,12 +493,16 @@ def characterise(plan, provenance, check=True, listed=()):
     cells = read_cells(plan)
     paths, failures = write_netlists(cells, plan.netlists, plan.extracted)
     outcome.failures += failures
+    find_proof(plan)
     simulate(plan, sessions(plan, cells, paths), outcome)
+    compare_with_kit(plan, cells, outcome)
     if check:
         floor_check(plan, cells, paths, outcome, listed)
     write_libraries(plan, cells, outcome, provenance)
     if check:
         outcome.failures += readback(plan, outcome.libraries)
+    if check and kit_rows is not None:
+        outcome.failures += kit_gate(plan, outcome, kit_rows)
     outcome.seconds = time.monotonic() - started
     return outcome
 
@@ -379,12 +513,17 @@ def readback_only(plan):
     cells = read_cells(plan)
     paths, failures = write_netlists(cells, plan.netlists, plan.extracted)
     outcome.failures += failures
+    find_proof(plan)
     simulate(plan, sessions(plan, cells, paths), outcome)
+    compare_with_kit(plan, cells, outcome)
+    missed = kit_left_out(outcome)
     libraries = []
     for kit_name in plan.kits:
-        for corner in plan.corners:
+        for corner in plan.written_corners(kit_name):
             data = [cell_data(kit_name, cells[kit_name, short], corner, outcome.results[kit_name, short, corner.process],
                               outcome.timing.get((kit_name, short, corner.process)))
                     for short in plan.cells if (kit_name, short, corner.process) in outcome.results]
+            for item in data:
+                item.leakage = (kit_name, item.name.split("__")[-1], corner.name) not in missed
             libraries.append((kit_name, corner, library_path(plan, kit_name, corner), data))
     return outcome.failures + readback(plan, libraries)

@@ -1,4 +1,6 @@
+import bisect
 import gzip
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -290,3 +292,256 @@ def cell_area(kit, full_cell_name):
             raise KitError(f"LEF macro {full_cell_name} has no SIZE")
         return round(float(size.group(1)) * float(size.group(2)), 6)
     raise KitError(f"no LEF macro {full_cell_name} in the {kit} kit")
+
+
+# shipped leakage
+
+SHIPPED_CELLS = ("nand3_1", "nor3_1", "a21oi_2", "o21ai_1", "mux2i_1", "einvp_1",
+                 "inv_1", "buf_1", "nand2_1", "nor2_1")
+DUPLICATE_SUFFIX = "_ccsnoise"
+
+
+@dataclass(frozen=True)
+class ShippedFile:
+    kit: str
+    path: Path
+    corner_name: str
+    process: str
+    vdd: float
+    temp: float
+    role: str
+    note: str = ""
+
+
+_CORNER_NAME = re.compile(r"^([a-z]{2})_(n[0-9]{2}|[0-9]{3})C_([0-9])v([0-9]{2})(_ccsnoise)?$")
+_CELL_START = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"()\s]+)"?[ \t]*\)[ \t]*\{', re.MULTILINE)
+_LEAKAGE_GROUP = re.compile(r"^[ \t]*leakage_power[ \t]*\([ \t]*\)[ \t]*\{", re.MULTILINE)
+_BRACE_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
+_LITERAL = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
+
+
+def _corner_of(kit, path):
+    name = path.name
+    prefix = f"{library_name(kit)}__"
+    suffix = _check_kit(kit)["liberty"][1].lstrip("*")
+    corner_name = name[len(prefix):-len(suffix)] if name.startswith(prefix) and name.endswith(suffix) else ""
+    match = _CORNER_NAME.match(corner_name)
+    if not match:
+        raise KitError(f"{name}: file name does not give a corner as PROC_TEMPC_VvMM")
+    process, degrees, volts, hundredths, _ = match.groups()
+    temp = -float(degrees[1:]) if degrees.startswith("n") else float(degrees)
+    return corner_name, process, float(f"{volts}.{hundredths}"), temp
+
+
+def _cell_group(text, start, source, cell):
+    depth = 0
+    for token in _BRACE_TOKEN.finditer(text, text.index("{", start)):
+        if token.group() == "{":
+            depth += 1
+        elif token.group() == "}":
+            depth -= 1
+            if depth == 0:
+                body = text[start:token.end()]
+                break
+    else:
+        raise KitError(f"{source}: cell {cell} is not closed")
+
+    # the parser only takes a whole library, so the cell is wrapped in one
+    try:
+        library = parse_liberty(f"library (shipped) {{\n{body}\n}}\n")
+    except Exception as error:
+        raise KitError(f"{source}: cell {cell} does not parse ({error})") from error
+    return library.get_groups("cell")[0]
+
+
+@dataclass(frozen=True)
+class _ShippedText:
+    cell_count: int
+    leaky_cells: int
+    groups: dict = field(repr=False)
+
+
+@lru_cache(maxsize=None)
+def _read_shipped(path, stamp, cells):
+    source = Path(path).name
+    with open_text(path) as stream:
+        text = stream.read()
+
+    starts = {}
+    for match in _CELL_START.finditer(text):
+        starts.setdefault(match.group(1), []).append(match.start())
+    groups = {}
+    for cell in cells:
+        found = starts.get(cell, [])
+        if len(found) > 1:
+            raise KitError(f"{source}: cell {cell} is given {len(found)} times")
+        groups[cell] = _cell_group(text, found[0], source, cell) if found else None
+
+    ordered = sorted(start for found in starts.values() for start in found)
+    leaky = {bisect.bisect(ordered, match.start()) for match in _LEAKAGE_GROUP.finditer(text)}
+    return _ShippedText(len(ordered), len(leaky - {0}), groups)
+
+
+def _shipped_text(kit, path, cells):
+    # the kit's own cells are always read along, so that later calls for some of them find the file cached
+    wanted = {*cells, *(full_name(kit, short) for short in SHIPPED_CELLS)}
+    status = Path(path).stat()
+    return _read_shipped(str(path), (status.st_mtime_ns, status.st_size), tuple(sorted(wanted)))
+
+
+def _has_leakage(group):
+    return bool(group.get_groups("leakage_power"))
+
+
+@lru_cache(maxsize=None)
+def _leakage_scale(path):
+    path = Path(path)
+    return unit_scale(parse_header(header_text(path), path.name).leakage_power_unit, "W")
+
+
+def _input_pins(group, where):
+    pins = set()
+    for pin in group.get_groups("pin"):
+        if _plain(single(pin, "direction", f"{where} pin {pin.args}")) == "input":
+            pins.update(str(_plain(name)) for name in pin.args)
+    return pins
+
+
+def _state(when, inputs, where):
+    levels = {}
+    for literal in when.split("&"):
+        match = _LITERAL.match(literal.strip())
+        if not match:
+            raise KitError(f"{where} when {when!r}: {literal!r} is not a literal, expected a product such as A&!B")
+        low, pin = match.groups()
+        if pin not in inputs:
+            raise KitError(f"{where} when {when!r}: {pin} is not an input pin of the cell")
+        if pin in levels:
+            raise KitError(f"{where} when {when!r}: {pin} appears twice")
+        levels[pin] = not low
+    return frozenset(levels.items())
+
+
+def _leakage_figure(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise KitError(f"{where}: value {value!r} is not a number")
+    return float(value)
+
+
+def _wanted_groups(kit, path, cells):
+    shipped = _shipped_text(kit, path, cells)
+    if not shipped.leaky_cells:
+        raise KitError(f"{path.name} holds no leakage data, no cell in it has a leakage_power group")
+    for cell in cells:
+        if shipped.groups[cell] is None:
+            raise KitError(f"{path.name}: no cell {cell}")
+        if not _has_leakage(shipped.groups[cell]):
+            raise KitError(f"{path.name} holds no leakage data for {cell}, the cell has no leakage_power group")
+    return shipped.groups
+
+
+def _file_leakage(kit, path, cells):
+    groups = _wanted_groups(kit, path, cells)
+    scale = _leakage_scale(str(path))
+    leakage = {}
+    for cell in cells:
+        where = f"{path.name}: {cell}"
+        inputs = _input_pins(groups[cell], where)
+        states = {}
+        seen = {}
+        for index, entry in enumerate(groups[cell].get_groups("leakage_power"), start=1):
+            whens = entry.get_attributes("when")
+            values = entry.get_attributes("value")
+            if len(whens) != 1:
+                raise KitError(f"{where}: leakage_power group {index} has {len(whens)} when attributes, expected one")
+            when = _plain(whens[0])
+            if not isinstance(when, str):
+                raise KitError(f"{where}: leakage_power group {index} has when {when!r}, not a string")
+            if len(values) != 1:
+                raise KitError(f"{where} when {when!r}: {len(values)} values, expected one")
+            state = _state(when, inputs, where)
+            if state in seen:
+                raise KitError(f"{where} when {when!r}: the state is given twice (first as {seen[state]!r})")
+            seen[state] = when
+            states[when] = _leakage_figure(_plain(values[0]), f"{where} when {when!r}") * scale
+        leakage[cell] = states
+    return leakage
+
+
+def _file_cell_leakage(kit, path, cells):
+    groups = _wanted_groups(kit, path, cells)
+    scale = _leakage_scale(str(path))
+    return {
+        cell: _leakage_figure(single(groups[cell], "cell_leakage_power", f"{path.name}: {cell}"),
+                              f"{path.name}: {cell} cell_leakage_power") * scale
+        for cell in cells
+    }
+
+
+def shipped_leakage(kit, corner_name, cells):
+    """Shipped leakage_power of each cell in W, keyed by its when string as written."""
+    return _file_leakage(kit, shipped_liberty(kit, corner_name), list(cells))
+
+
+def shipped_cell_leakage(kit, corner_name, cells):
+    """Shipped cell_leakage_power of each cell in W."""
+    return _file_cell_leakage(kit, shipped_liberty(kit, corner_name), list(cells))
+
+
+def _compare_copy(path, original, copy, first):
+    for cell in copy:
+        for when in sorted(set(copy[cell]) | set(first[cell])):
+            if when not in copy[cell] or when not in first[cell]:
+                lacking = path.name if when not in copy[cell] else original.name
+                raise KitError(f"{path.name}: {cell} when {when!r} is missing from {lacking}")
+            if not math.isclose(copy[cell][when], first[cell][when], rel_tol=1e-12, abs_tol=0.0):
+                raise KitError(f"{path.name}: {cell} when {when!r} is {copy[cell][when]:.6e} W, "
+                               f"but {first[cell][when]:.6e} W in {original.name}")
+
+
+def _check_duplicate(kit, path, original, cells):
+    _compare_copy(path, original, _file_leakage(kit, path, cells), _file_leakage(kit, original, cells))
+
+    # cell_leakage_power goes through the same comparison under its own name in place of a when
+    totals = [{cell: {"cell_leakage_power": value} for cell, value in _file_cell_leakage(kit, source, cells).items()}
+              for source in (path, original)]
+    _compare_copy(path, original, *totals)
+
+
+def shipped_files(kit):
+    """Every shipped Liberty file of the kit in name order, with its role."""
+    folder, pattern = _check_kit(kit)["liberty"]
+    directory = pdk_root() / folder
+    paths = sorted(directory.glob(pattern), key=lambda path: path.name)
+    if not paths:
+        raise KitError(f"no {pattern} files in {folder} under PDK_ROOT ({pdk_root()})")
+    by_corner = {_corner_of(kit, path)[0]: path for path in paths}
+    cells = [full_name(kit, short) for short in SHIPPED_CELLS]
+
+    files = []
+    for path in paths:
+        corner_name, process, vdd, temp = _corner_of(kit, path)
+        shipped = _shipped_text(kit, path, cells)
+        lacking = [cell for cell in cells if shipped.groups[cell] is not None and not _has_leakage(shipped.groups[cell])]
+        if corner_name.endswith(DUPLICATE_SUFFIX):
+            repeated = corner_name[:-len(DUPLICATE_SUFFIX)]
+            if repeated not in by_corner:
+                raise KitError(f"{path.name}: the corner it repeats, {repeated}, is not shipped")
+            _check_duplicate(kit, path, by_corner[repeated], cells)
+            role, note = "duplicate", f"repeats {repeated}, with equal leakage for the {len(cells)} cells read"
+        elif not shipped.leaky_cells:
+            role, note = "no leakage", "no leakage_power group in any cell"
+        elif len(lacking) == len(cells):
+            role = "no leakage"
+            note = (f"none of the {len(cells)} cells read has a leakage_power group, "
+                    f"{shipped.leaky_cells} of its {shipped.cell_count} cells have one")
+        else:
+            role, note = "proof", ""
+            if lacking:
+                note = f"no leakage_power group for {', '.join(lacking)}"
+        files.append(ShippedFile(kit, path, corner_name, process, vdd, temp, role, note))
+    return files
+
+
+def proof_corners(kit):
+    return [entry for entry in shipped_files(kit) if entry.role == "proof"]

@@ -30,6 +30,11 @@ class CellData:
     states: list[StateData]
     grid: object = None
     timing: object = None
+    leakage: bool = True
+
+
+def has_tables(cell):
+    return cell.timing is not None and bool(cell.timing.tables)
 
 
 def number(value):
@@ -207,7 +212,7 @@ def _pin(cell, name, header):
         attributes.append(Attribute("function", quoted(cell.functions[name])))
         if name in cell.three_state:
             attributes.append(Attribute("three_state", quoted(cell.three_state[name])))
-        if cell.timing is not None:
+        if has_tables(cell):
             attributes.append(Attribute("max_capacitance", number(cell.grid.loads[-1] / load_scale(header))))
             groups = timing_groups(cell, name, header)
     elif cell.timing is not None:
@@ -234,21 +239,19 @@ def cell_group(cell, vdd, header):
     mean = sum(powers) / len(powers) / kit.unit_scale(header.leakage_power_unit, "W")
 
     groups = [_pg_pin(pin) for pin in kit.POWER_PINS]
-    for state in cell.states:
-        groups += leakage_groups(state, vdd, header.leakage_power_unit)
-    for level, state in zip(levels, cell.states):
-        flipped = {}
-        for name in cell.inputs:
-            other = dict(level)
-            other[name] = not other[name]
-            flipped[name] = by_levels[tuple(other.values())]
-        groups.append(current_group(state, level, flipped, header.current_unit))
+    attributes = [Attribute("area", number(cell.area))]
+    if cell.leakage:
+        for state in cell.states:
+            groups += leakage_groups(state, vdd, header.leakage_power_unit)
+        for level, state in zip(levels, cell.states):
+            flipped = {}
+            for name in cell.inputs:
+                other = dict(level)
+                other[name] = not other[name]
+                flipped[name] = by_levels[tuple(other.values())]
+            groups.append(current_group(state, level, flipped, header.current_unit))
+        attributes.append(Attribute("cell_leakage_power", number(mean)))
     groups += [_pin(cell, name, header) for name in cell.inputs + cell.outputs]
-
-    attributes = [
-        Attribute("area", number(cell.area)),
-        Attribute("cell_leakage_power", number(mean)),
-    ]
     return Group("cell", [quoted(cell.name)], attributes, groups)
 
 
@@ -306,7 +309,7 @@ def library_group(kit_name, corner, header, cells):
         Attribute("process", number(1)),
         Attribute("temperature", number(corner.temp)),
     ])
-    groups = [conditions] + [template_group(cell, header) for cell in cells if cell.timing is not None]
+    groups = [conditions] + [template_group(cell, header) for cell in cells if has_tables(cell)]
     groups += [cell_group(cell, corner.vdd, header) for cell in cells]
     return Group("library", [quoted(name)], attributes, groups)
 

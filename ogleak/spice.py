@@ -44,7 +44,7 @@ class Session(_CellSources):
     """Operating points of one cell and process, then the transients of its timed corners.
 
     timed lists (vdd, temp) of the corners that get tables, the first being the one at
-    which the grid is chosen."""
+    which the grid is chosen, and pins_only those that get pin capacitances alone."""
     cell: object
     process: str
     supplies: tuple
@@ -52,6 +52,8 @@ class Session(_CellSources):
     netlist: Path
     timed: tuple = ()
     thresholds: object = None
+    models: tuple = ()
+    pins_only: tuple = ()
 
     @property
     def points(self):
@@ -74,6 +76,7 @@ class PointSession(_CellSources):
     chosen: tuple
     netlist: Path
     gmin: float = FLOOR_GMIN
+    models: tuple = ()
 
     @property
     def points(self):
@@ -88,11 +91,54 @@ def _number(value):
     return f"{value:g}"
 
 
-def _one_point(session, vdd, temp, state, mark):
+def device_path(device):
+    """The BSIM4 instance inside the kit's device subcircuit, as alter names it."""
+    return f"m.xdut.x{device.name[1:].lower()}.m{device.model.lower()}"
+
+
+def device_starts(cell, state, vdd=None, floating=0.5):
+    """alter lines that start every device of one state from its switch-level node levels.
+
+    Without them Newton can cycle on a node that floats between off devices, where only
+    the junctions' gmin holds it, and ngspice falls back to gmin stepping or a transient
+    op. A floating node starts at the share floating of the supply. vdd None writes the
+    loop's $vdd and $half, which serve the share 0.5 alone."""
+    if vdd is None and floating != 0.5:
+        raise SpiceError(f"a floating start at {floating} of the supply needs a numeric supply")
+    shares = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
+    shares.update({pin: 1.0 if level else 0.0 for pin, level in zip(state.inputs, state.levels)})
+    for node, level in logic.evaluate(cell, state).items():
+        shares[node] = floating if level is None else float(level)
+
+    def text(share):
+        if share == 0:
+            return "0"
+        if vdd is not None:
+            return _number(share * vdd)
+        return ("-" if share < 0 else "") + ("$vdd" if abs(share) == 1 else "$half")
+
+    lines = []
+    for device in cell.devices:
+        values = [shares[node] - shares[device.source] for node in (device.drain, device.gate, device.bulk)]
+        lines.append(f"alter {device_path(device)} ic = [ {' '.join(text(value) for value in values)} ]")
+    return lines
+
+
+def device_resets(cell):
+    return [f"alter {device_path(device)} ic = [ 0 0 0 ]" for device in cell.devices]
+
+
+# the settling sample starts a floating node elsewhere, so that a point where the voltage
+# test alone ends Newton cannot repeat its first answer
+SETTLE_FLOATING = 0.75
+
+
+def _one_point(session, vdd, temp, state, mark, floating=0.5):
     printed = "print " + " ".join(f"{source}#branch" for source in session.sources)
     lines = [f"alter vvpwr dc={_number(vdd)}", f"alter vvpb dc={_number(vdd)}", f"option temp={float(temp):.4f}"]
     lines += [f"alter {source_name(pin)} dc={_number(vdd) if state.level(pin) else 0}"
               for pin in session.cell.inputs]
+    lines += device_starts(session.cell, state, vdd, floating)
     return lines + ["op", f'echo "ogleak {mark} {_number(vdd)} {_number(temp)} {state.index}"', printed]
 
 
@@ -111,11 +157,15 @@ def render(session):
         sources.append(f"c_load {cell.outputs[0]} 0 1e-15")
         if session.timed:
             corners = " ".join(f"{_number(vdd)}V/{_number(temp)}C" for vdd, temp in session.timed)
+            if session.pins_only:
+                corners += " and pins alone at " + " ".join(f"{_number(vdd)}V/{_number(temp)}C"
+                                                            for vdd, temp in session.pins_only)
             sources.insert(0, f"* timed at {corners} with {session.thresholds}")
     fields = {
         "CELL": cell.name,
         "PROCESS": session.process,
-        "MODELS": str(kit.model_lib()),
+        "MODELS": "\n".join(f'.lib "{path}" {section}' if section else f'.include "{path}"'
+                            for path, section in model_files(session)),
         "NETLIST": str(Path(session.netlist).resolve()),
         "PORTS": " ".join(cell.ports),
         "SOURCES": "\n".join(sources),
@@ -134,17 +184,19 @@ def render(session):
         for state in session.states:
             states += [f"    alter {source_name(pin)} dc={'$vdd' if state.level(pin) else 0}"
                        for pin in cell.inputs]
+            states += ["    " + line for line in device_starts(cell, state)]
             states += ["    op", f'    echo "ogleak point $vdd $celsius {state.index}"', "    " + printed]
         settle = []
         for index in session.settle:
             vdd, temp, state_index = session.points[index]
-            settle += _one_point(session, vdd, temp, session.states[state_index], "settle")
+            settle += _one_point(session, vdd, temp, session.states[state_index], "settle", SETTLE_FLOATING)
         fields.update(
             GMIN=f"{SESSION_GMIN:g}",
             SUPPLIES=" ".join(_number(vdd) for vdd in session.supplies),
             TEMPERATURES=" ".join(_number(temp) for temp in session.temperatures),
             STATES="\n".join(states),
             SETTLE="\n".join(settle),
+            RESETS="\n".join(device_resets(cell)),
         )
     text = template
     for name, value in fields.items():
@@ -154,14 +206,16 @@ def render(session):
     return text
 
 
-def expand_includes(text, depth=0):
-    """Deck text with every .include replaced by the file it names, for the cache key."""
+def expand_includes(text, depth=0, skip=frozenset()):
+    """Deck text with every .include replaced by the file it names, for the cache key.
+
+    Model files in skip stay as they are, since model_digest covers them."""
     if depth > 8:
         raise SpiceError("includes nest deeper than 8 levels")
     lines = []
     for line in text.splitlines():
         match = INCLUDE.match(line)
-        if match:
+        if match and match.group(1) not in skip:
             path = Path(match.group(1))
             if not path.is_file():
                 raise SpiceError(f"included file {path} is missing")
@@ -236,13 +290,21 @@ def rules_digest():
     return digest.hexdigest()
 
 
-def cache_key(deck, process):
+def model_files(session):
+    """(path, section) of each model file of a session; a study names other model sets, and a
+    section of None is included whole."""
+    return session.models or ((str(kit.model_lib()), session.process),)
+
+
+def cache_key(deck, models):
     # the project root is masked so that a copy of the project (signoff's fault runs) reuses the cache
-    text = expand_includes(deck).replace(str(Path.cwd().resolve()), "$ROOT")
+    skip = frozenset(str(path) for path, section in models if section is None)
+    text = expand_includes(deck, skip=skip).replace(str(Path.cwd().resolve()), "$ROOT")
     digest = hashlib.sha256()
     digest.update(text.encode())
     digest.update(ngspice_version().encode())
-    digest.update(model_digest(str(kit.model_lib()), process).encode())
+    for path, section in models:
+        digest.update(model_digest(str(path), section).encode())
     digest.update(rules_digest().encode())
     digest.update(kit.spinit().read_bytes())
     return digest.hexdigest()
@@ -429,7 +491,7 @@ def run_session(session, deck, folder):
             before = pipe.seconds
             try:
                 result = timing.characterise(session.cell, session.timed, _edge_runner(pipe, session),
-                                             session.thresholds)
+                                             session.thresholds, session.pins_only)
             except (SpiceError, timing.TimingError) as error:
                 # the operating points stand, and the session is not cached so that it runs again
                 result = timing.CellTiming(timing.Grid([], []), [], [f"{STOPPED}: {error}"], 0, 0)
@@ -448,7 +510,7 @@ def simulate(session, cache, folder):
     the lines the run log must show, such as a damaged cache entry run again, and timing is
     the cell's timing.CellTiming with the transient time, or None."""
     deck = render(session)
-    key = cache_key(deck, session.process)
+    key = cache_key(deck, model_files(session))
     notes = []
     try:
         body = cache.get(key)

@@ -465,8 +465,9 @@ def capacitance(runner, all_cases, vdd, temp, load):
     return result
 
 
-def characterise(cell, corners, run, thresholds):
-    """Tables of one cell at the (vdd, temp) corners of one process, the grid chosen at the first."""
+def characterise(cell, corners, run, thresholds, pins_only=()):
+    """Tables of one cell at the (vdd, temp) corners of one process, the grid chosen at the first,
+    and the pin capacitances alone at the corners of pins_only."""
     all_cases = cases(cell)
     if not all_cases:
         raise TimingError(f"{cell.name} has no input edge that moves an output")
@@ -486,6 +487,14 @@ def characterise(cell, corners, run, thresholds):
         corner = CornerTiming(vdd, temp)
         try:
             corner.tables = table_values(runner, grouped, vdd, temp, grid.slews, grid.loads)
+            corner.capacitance = capacitance(runner, all_cases, vdd, temp, grid.loads[0])
+        except ArcFailure as failure:
+            failures.append(f"{vdd:g} V {temp:g} C: {failure}")
+            continue
+        results.append(corner)
+    for vdd, temp in pins_only:
+        corner = CornerTiming(vdd, temp)
+        try:
             corner.capacitance = capacitance(runner, all_cases, vdd, temp, grid.loads[0])
         except ArcFailure as failure:
             failures.append(f"{vdd:g} V {temp:g} C: {failure}")

@@ -81,3 +81,26 @@ def test_missing_subcircuit_is_one_line(monkeypatch, tmp_path, capsys):
     assert cli.main(["write", "--kit", "hd", "--cell", "buf_1", "--workers", "1"]) == 2
     error = one_line(capsys)
     assert "sky130_fd_sc_hd__buf_1: subcircuit not found" in error
+
+
+def test_lib_prints_the_kit_comparison_of_its_process(monkeypatch, capsys):
+    seen = {}
+
+    def characterise(plan, details, check=True):
+        seen["processes"] = plan.proof_processes
+        outcome = flow.Outcome()
+        outcome.comparisons = [flow.checks.KitComparison("hd", "ss_100C_1v60", medians={"inv_1": 0.994, "buf_1": 0.3}),
+                               flow.checks.KitComparison("hd", "tt_025C_1v80", medians={"inv_1": 0.659})]
+        return outcome
+
+    monkeypatch.setattr(flow, "characterise", characterise)
+    assert cli.main(["lib", "--kit", "hd", "--process", "ss", "--vdd", "1.50", "--temp", "110"]) == 0
+    assert seen["processes"] == ("ss",)
+    assert ("ss_110C_1v50: the kit comparison of leakage leaves out, at the proof corners of process ss, inv_1 at "
+            "ss_100C_1v60 99.4%") in capsys.readouterr().out
+
+
+def test_lib_says_so_when_no_cell_is_left_out(monkeypatch, capsys):
+    monkeypatch.setattr(flow, "characterise", lambda plan, details, check=True: flow.Outcome())
+    assert cli.main(["lib", "--kit", "hd", "--process", "tt", "--vdd", "1.70", "--temp", "110"]) == 0
+    assert "leaves no cell out at the proof corners of process tt" in capsys.readouterr().out

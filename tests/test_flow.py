@@ -155,3 +155,82 @@ def test_floor_verdict_counts_failed_sessions_and_rows(plan, monkeypatch, capsys
     assert "1 floor sessions failed, FAIL" in printed
     assert outcome.failures == ["floor pending row hd inv_1 tt_n40C_1v80 !A stands in for a state that the "
                                 "check of states below the floor did not find below it in this run"]
+
+
+# proof corners
+
+HUNDRED = corners.Corner("tt", 1.80, 100)
+
+
+def test_proof_corners_join_the_session_of_their_process(plan):
+    made, cells = plan
+    made.corners = (CORNER, corners.Corner("ss", 1.60, 125))
+    made.proof = {"hd": (CORNER, HUNDRED, corners.Corner("ss", 1.28, -40))}
+    made.proof_libraries = True
+    paths = {key: Path(f"{key[1]}.sp") for key in cells}
+    jobs = {(kit_name, short, session.process): session for kit_name, short, session in flow.sessions(made, cells, paths)}
+    tt = jobs["hd", "inv_1", "tt"]
+    assert (tt.supplies, tt.temperatures) == ((1.8,), (25, 100))
+    ss = jobs["hd", "inv_1", "ss"]
+    assert (ss.supplies, ss.temperatures) == ((1.28, 1.6), (-40, 125))
+    assert [corner.name for corner in made.written_corners("hd")] == ["tt_025C_1v80", "ss_125C_1v60",
+                                                                       "tt_100C_1v80", "ss_n40C_1v28"]
+
+
+def test_proof_corners_of_the_ci_sample_write_no_library(plan):
+    made, _ = plan
+    made.proof = {"hd": (CORNER, HUNDRED)}
+    assert [corner.name for corner in made.written_corners("hd")] == ["tt_025C_1v80"]
+
+
+def test_cell_that_misses_the_kit_is_written_without_leakage(plan, monkeypatch):
+    made, cells = plan
+    made.proof = {"hd": (CORNER, HUNDRED)}
+    made.proof_libraries = True
+    outcome = flow.Outcome()
+    for short in ("inv_1", "buf_1"):
+        outcome.results["hd", short, "tt"] = points(cells["hd", short]) + points(cells["hd", short], temp=100.0)
+    truth = {}
+    for short in ("inv_1", "buf_1"):
+        data = flow.cell_data("hd", cells["hd", short], CORNER, outcome.results["hd", short, "tt"])
+        truth[data.name] = {state.when: 1.8 * (state.currents["VPWR"] + state.currents["VPB"]) for state in data.states}
+
+    def shipped(kit_name, corner_name, names):
+        # buf_1 is written 1.5005 times its shipped power at 25 C, so it misses by 50.05% there alone
+        factor = {"sky130_fd_sc_hd__buf_1": 1.5005 if corner_name == CORNER.name else 1.0}
+        return {name: {when: value / factor.get(name, 1.0) for when, value in truth[name].items()} for name in names}
+
+    monkeypatch.setattr(flow.kit, "shipped_leakage", shipped)
+    flow.compare_with_kit(made, cells, outcome)
+    assert flow.kit_left_out(outcome) == {("hd", "buf_1", "tt_025C_1v80")}
+    flow.write_libraries(made, cells, outcome, PROVENANCE)
+    text = flow.library_path(made, "hd", CORNER).read_text()
+    buf = text[text.index('cell ("sky130_fd_sc_hd__buf_1")'):]
+    assert "leakage_power (" not in buf and "leakage_power (" in text
+    note = "the kit comparison of leakage leaves out, at the proof corners of process tt, buf_1 at tt_025C_1v80 50.05%"
+    for corner in (CORNER, HUNDRED):
+        assert note in flow.library_path(made, "hd", corner).read_text()
+    assert flow.kit_gate(made, outcome, flow.checks.KitRows()) == [
+        "kit comparison hd buf_1 at tt_025C_1v80: median 50.05% misses the kit and has no pending row "
+        "ogleak:kit-leakage:hd/buf_1 naming the corner"]
+
+
+def test_state_without_positive_power_fails_even_where_the_kit_leaves_its_leakage_out(plan, monkeypatch):
+    made, cells = plan
+    made.proof = {"hd": (CORNER,)}
+    outcome = flow.Outcome()
+    outcome.results["hd", "inv_1", "tt"] = points(cells["hd", "inv_1"], supplied=lambda index: -1e-12 * index)
+    outcome.results["hd", "buf_1", "tt"] = points(cells["hd", "buf_1"])
+    outcome.comparisons.append(flow.checks.KitComparison("hd", CORNER.name, medians={"inv_1": 0.9, "buf_1": 0.9}))
+    flow.write_libraries(made, cells, outcome, PROVENANCE)
+    assert outcome.failures == ["hd tt_025C_1v80 inv_1: left out, VPWR and VPB deliver no positive power in A"]
+
+
+def test_proof_corner_without_a_compared_cell_fails_and_the_run_goes_on(plan, monkeypatch):
+    made, cells = plan
+    made.proof = {"hd": (CORNER,)}
+    outcome = flow.Outcome()
+    monkeypatch.setattr(flow.kit, "shipped_leakage", lambda kit_name, corner_name, names: {})
+    flow.compare_with_kit(made, cells, outcome)
+    assert outcome.failures == ["kit comparison hd tt_025C_1v80: no cell has operating points to compare"]
+    assert outcome.comparisons == []

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ogleak import measure, spice
+from ogleak import kit, measure, spice
 
 CASES = Path(__file__).parent / "cases" / "spice"
 INVERTER = SimpleNamespace(name="test_inv", ports=("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
@@ -167,5 +167,5 @@ def test_moved_project_keeps_its_cache_key(tmp_path, monkeypatch):
         monkeypatch.chdir(root)
         deck = spice.render(session(Path("build/netlist/inv.sp")))
         assert str(root) in deck
-        keys.append(spice.cache_key(deck, "tt"))
+        keys.append(spice.cache_key(deck, ((str(kit.model_lib()), "tt"),)))
     assert keys[0] == keys[1]

@@ -86,11 +86,11 @@ def test_rules_digest_follows_logic(tmp_path, monkeypatch, fresh_digest, extra, 
 
 def test_cache_key_follows_the_spinit(tmp_path, netlist, monkeypatch):
     deck = spice.render(timed_session(netlist))
-    before = spice.cache_key(deck, "tt")
+    before = spice.cache_key(deck, ((str(kit.model_lib()), "tt"),))
     copy = tmp_path / "spinit"
     copy.write_bytes(kit.spinit().read_bytes() + b"set ngbehavior=ps\n")
     monkeypatch.setattr(kit, "spinit", lambda: copy)
-    assert spice.cache_key(deck, "tt") != before
+    assert spice.cache_key(deck, ((str(kit.model_lib()), "tt"),)) != before
 
 
 def summary_figures(outcome, tmp_path):

@@ -1,6 +1,6 @@
 * ogleak chosen points @CELL@ @PROCESS@
 .option scale=1e-6
-.lib "@MODELS@" @PROCESS@
+@MODELS@
 .include "@NETLIST@"
 .option gmin=@GMIN@ abstol=1e-16
 
@@ -10,6 +10,7 @@ xdut @PORTS@ @CELL@
 .control
 set num_threads=1
 set numdgt=12
+option vntol=1e-2
 @POINTS@
 echo "ogleak done"
 quit

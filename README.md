@@ -6,14 +6,21 @@ delay and transition tables that make each library usable for timing. Every figu
 ngspice runs of the kit's own netlists, with the drain and source junctions of the kit layout, on
 the kit's combined device models.
 
+The kits' own shipped leakage is the reference. At every shipped corner that holds leakage values,
+a cell whose written leakage misses the shipped values by a median of more than 50% over its
+states is written there without leakage, and the libraries of that kit and process name it in a
+header comment. On the combined models most cells miss at most shipped corners, because the kits'
+values follow other device models (report Kit comparison of leakage, and the reference manual,
+section Kit comparison of leakage).
+
 ## Commands
 
 On a fresh machine, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make libs` | installs the Python packages into `.venv`, characterises every built cell of both kits at the six signed-off corners into `build/lib`, writes a run summary to `build/reports/characterise.md` and runs signoff on the full configurations |
-| `make test` | prints `signoff/pending`, runs the unit tests, rebuilds the CI sample into `build/ci` and runs `signoff run` on the CI configurations |
+| `make libs` | installs the Python packages into `.venv`, characterises every built cell of both kits at the six signed-off corners and at the kits' shipped corners that hold leakage (the proof corners) into `build/lib`, compares the leakage with the kits' shipped values, writes a run summary to `build/reports/characterise.md` and the kit comparison to `build/reports/kit-leakage.md`, and runs signoff on the full and the shipped configurations |
+| `make test` | prints `signoff/pending`, runs the unit tests, rebuilds the CI sample into `build/ci` (with its cells compared with the kit at every proof corner) and runs `signoff run` on the CI configurations |
 
 `.ci/run` calls `make test`.
 
