@@ -241,7 +241,7 @@ def test_left_out_cell_is_written_without_leakage(tmp_path):
     assert not checks.readback(path, [cell], CORNER.vdd).failures
 
 
-# one error figure by hand
+# one error figure worked out apart from the comparison
 
 SECOND = Path(__file__).parent / "cases" / "second"
 
