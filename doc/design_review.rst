@@ -9,7 +9,9 @@ documents, then reviewed those two changes with short ngspice, Magic and OpenSTA
 F11). The repairs of the first landing (P1 to P10) were reviewed by one more fresh reviewer
 (G1 to G8). The timing tables of R1.2 were reviewed by one more fresh reviewer, given the
 architecture, the manual and the code, with short ngspice runs in pipe mode (T1 to T7), and signoff
-found T8 on the full run that followed. A part that is not
+found T8 on the full run that followed. The repairs after the timing tables and the proof
+corners (Q1 to Q8) changed the session deck and the settling rule, and one more fresh reviewer
+reviewed them with short ngspice runs (I1 to I9). A part that is not
 built yet carries its row on ``signoff/pending``, and that row states the rule the part must
 follow.
 
@@ -744,3 +746,207 @@ reset before the transients from the code alone. K8 was found while reading the 
      - A shipped file is a proof corner when one of the ten cells holds leakage groups, and
        the report names the file as holding no leakage data for them.
      - ``tests/test_shipped.py``
+
+
+Repairs after the timing tables and the proof corners
+-----------------------------------------------------
+
+These cases were found on a clone of the landing of the proof corners by the run, probe or
+mutation named. Each fix has a test that fails without it. The tests of Q1, Q3, Q5, Q6 and Q7
+were run on a copy of the project without the fix, and failed there. The mutations of Q2 were
+applied one at a time to a copy, and each failed the named test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - Q1
+     - A kit comparison that compared nothing passed: ``ogleak lib --kit hdll --process ss``
+       printed that no cell was left out, and a copy of the hdll Liberty files without leakage
+       groups gave "0 proof corners ... pass" and exit 0.
+     - high
+     - A kit and process without a proof corner says so in those words in what the command
+       prints, in the header of each of its libraries and in the report. A run that asks for the
+       comparison and finds no shipped leakage value in a kit fails with "nothing was compared".
+     - ``tests/test_kit_leakage.py::test_kit_without_any_shipped_leakage_fails_as_nothing_compared``,
+       ``tests/test_kit_leakage.py::test_lib_on_a_kit_without_any_shipped_leakage_fails``,
+       ``tests/test_kit_leakage.py::test_every_library_of_a_process_without_proof_corner_says_so``,
+       ``tests/test_cli.py::test_lib_says_that_hdll_ss_has_no_proof_corner``,
+       ``tests/test_report.py::test_report_lists_the_processes_without_a_proof_corner``
+   * - Q2
+     - Four one-line mutations passed the suite: the cell's median replaced by the maximum or the
+       mean, the 50% bound taken inclusive, pin capacitance kept from the first side state, and
+       pin capacitance measured at 60 fF.
+     - medium
+     - Tests of the product's own modules with states whose median differs from both, a cell at
+       exactly 50% and one just past it, fake runners with unequal side states in both orders and
+       a record of each transient's load, and second decks of hd inv_1 pin A and hd mux2i_1 pin S.
+     - ``tests/test_kit_leakage.py::test_cell_figure_is_the_median_over_states``,
+       ``tests/test_kit_leakage.py::test_cell_at_exactly_the_bound_is_kept_and_one_just_past_is_left_out``,
+       ``tests/test_timing.py::test_capacitance_is_the_largest_over_side_states``,
+       ``tests/test_timing.py::test_capacitance_is_measured_at_its_slew_and_the_lightest_load``,
+       ``tests/test_timing_second.py::test_hd_mux2i_1_select_capacitance_is_the_largest_side_state``
+   * - Q3
+     - Leakage above the floor depended on the start point: hd o21ai_1 !A1&!A2&!B1 at tt 1.80 V
+       25 C gave 1.3734e-14, 1.3709e-14 and 1.3736e-14 W from floating starts at a quarter, half
+       and three quarters of the supply, and the settling bound allowed 13% at that current.
+     - medium
+     - Every point above the floor is finished from its 10 mV solution at the default
+       ``vntol``, and the parser requires that finish. The VPWR current of the three starts then
+       agrees within 2.3e-4. The settling sample is held to 1e-3 of the state's largest current
+       plus 2^-52 A, never more than the floor term it had. The printed digits are not reached,
+       because the source currents move in steps of 2^-60 A there, and VPB in that state holds
+       only the Kirchhoff residual, which sets the written power to about 1.6% (I2).
+     - ``tests/test_device_starts.py::test_o21ai_state_above_the_floor_does_not_follow_its_start``,
+       ``tests/test_measure.py`` (finish and settling cases)
+   * - Q4
+     - Rise and fall capacitance were one number by construction, because the charge was
+       integrated over a window in which everything settles (hd inv_1 A: 2.0842061 fF rise,
+       2.0841917 fF fall).
+     - medium
+     - The charge is integrated over the input ramp alone, per edge, at the lightest load of the
+       grid (hd inv_1 A: 2.0809111 fF rise, 2.0515789 fF fall at tt_025C_1v80). The run summary
+       gives the median error of the written rise and fall capacitance against the kit at
+       tt_025C_1v80 for each kit.
+     - ``tests/test_timing_second.py::test_hd_inv_1_pin_capacitance_per_edge_against_a_second_deck``,
+       ``tests/test_timing.py::test_kit_capacitance_errors_per_pin_and_edge``,
+       ``tests/test_timing_session.py::test_summary_gives_the_median_capacitance_error_against_the_kit``
+   * - Q5
+     - A SIGINT that reached ngspice alone cut a transient short, and ``meas ... integ`` then
+       integrated up to the last point reached without an error. Ctrl-C on ogleak printed a
+       23-line traceback.
+     - medium
+     - An interruption line fails the measurement, and every transient prints its last time
+       point, which must lie within one step of the stop. Ctrl-C prints one line and exits 130,
+       and the workers block SIGINT so that their ngspice keeps running to the end of a transient.
+     - ``tests/test_timing.py::test_each_interruption_line_fails_the_block``,
+       ``tests/test_timing.py::test_transient_may_end_at_most_one_step_before_its_stop``,
+       ``tests/test_timing_session.py::test_sigint_to_ngspice_fails_the_transient``,
+       ``tests/test_timing_session.py::test_sigint_leaves_the_transient_of_a_shielded_worker_whole``,
+       ``tests/test_interrupt.py``
+   * - Q6
+     - A read-only output folder was reported after every session had run, two runs into one
+       output folder shared their run folders, and ``--workers`` ignored the process's affinity.
+     - low
+     - The output, library, cache, netlist and extraction folders are probed before anything is
+       simulated, every call of the worker pool takes its own run folder, and the default number
+       of workers is the number of cores the process may use.
+     - ``tests/test_flow.py::test_folder_that_cannot_be_written_stops_the_run_before_it_simulates``,
+       ``tests/test_flow.py::test_two_runs_into_one_folder_read_their_own_decks``,
+       ``tests/test_cli.py::test_workers_default_to_the_cores_this_process_may_use``
+   * - Q7
+     - ``ogleak lib`` printed no model loads or time, ``gate_leakage`` was written as ``-0``, and a
+       library whose cells' leakage was all left out gave 0 W in ``report_power`` without a word.
+     - low
+     - The command prints sessions, model loads and time, a zero is written as 0, the header
+       comment names each left-out cell with its median and says that ``report_power`` counts
+       only the written cells, and the manual says so and that internal power waits for release 3.
+     - ``tests/test_cli.py::test_lib_prints_sessions_model_loads_and_time``,
+       ``tests/test_liberty.py::test_gate_leakage_of_a_zero_current_reads_0``,
+       ``tests/test_kit_leakage.py::test_library_names_its_own_left_out_cells_with_their_medians``
+   * - Q8
+     - The README did not mention ``make venv``, the options of ``ogleak lib`` or where
+       ``signoff`` comes from.
+     - low
+     - The README says each, with the option defaults taken from the parser in the test.
+     - ``tests/test_readme.py``
+
+Review of the repairs after the timing tables
+---------------------------------------------
+
+One fresh reviewer, given the architecture, the manual, the issue and the uncommitted changes of
+Q1 to Q8, reviewed them with short ngspice runs in a copy (at most two ngspice processes), and
+compared sessions with the code before the repairs. The reviewer did not run ``make``, ``ogleak
+run``, signoff, the full test suite or the second decks, read items Q2, Q7 and Q8 only in part,
+and reviewed Q1 by reading and through its tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - I1
+     - A finish that fell back spoiled every later point of its session. In a session of hdll
+       a21oi_2 at ss 1.28 V and 1.30 V, -40 C, the finish of A1&A2&B1 ran gmin and source
+       stepping, both failed, and every 1.30 V state then read up to 3.9 times a 1.30 V session
+       alone, with Kirchhoff residuals of 1.7e-15 to 2.8e-15 A. With ``srcsteps=0`` the session
+       passes; with ``gminsteps=0`` alone it does not.
+     - high
+     - A finish runs with ``srcsteps=0`` and restores the default of 1 after it. The option was
+       first set for the whole session, and the full run ``ogleak 0.1.0 run 2026-12-20T10:03:35Z``
+       then lost hd o21ai_1 at every ss -40 C proof corner, because the B1 rise capacitance
+       transient (A1 and A2 high) fell back to gmin stepping there, which it had not done without
+       the option. Any fallback outside a finish fails the session as before.
+     - ``tests/test_device_starts.py::test_finish_that_falls_back_leaves_the_later_points_alone``
+       (fails with the Kirchhoff residual above on a copy without the option)
+   * - I2
+     - The finished power of hd o21ai_1 !A1&!A2&!B1 (1.3970075e-14 W) is set by VPB, which equals
+       the Kirchhoff residual in that state (-2.08e-16 A finished, -1.32e-16 A with KLU), so the
+       written power is known to about 1.6%, and the issue's bound of the printed digits is not
+       met.
+     - medium
+     - The test compares the VPWR current across starts, and the manual states the precision of
+       such a state. The printed digits stay unmet and are named in the closing note of the
+       repairs.
+     - ``tests/test_device_starts.py::test_o21ai_state_above_the_floor_does_not_follow_its_start``
+   * - I3
+     - The settling sample still cannot see a start dependence of 0.3% at 7.5e-15 A (the old
+       deck's repeat moved 0.32% and passed at 0.10 of the new bound), and the parser did not
+       require a finish after a point above the floor.
+     - medium
+     - The parser fails a point above the floor without a finish and a point below it with one.
+       The manual says that below about 2.2e-13 A the settling bound is wider than 1e-3 of the
+       current, so the finish, not the sample, removes the dependence there.
+     - ``tests/test_measure.py::test_point_above_the_floor_without_its_finish_fails``,
+       ``tests/test_measure.py::test_point_below_the_floor_with_a_finish_fails``
+   * - I4
+     - The basis stated for 2^-52 A (the largest Kirchhoff residual, 1.7e-16 A) is stale:
+       residuals reach 4.25e-16 A (hdll a21oi_2 tt 1.80 V -40 C !A1&A2&!B1), and the quarter-start
+       figure of Q3 read 1.3741e-14 W in place of 1.3734e-14 W.
+     - low
+     - The bound rests on the settling changes measured between the floor and 2.2e-13 A (at most
+       1.7e-16 A over every point of nine cells of both kits at tt, ss and ff), and the figures
+       are corrected.
+     - manual, section Leakage session
+   * - I5
+     - Two runs at once share ``build/extract`` and ``build/netlist`` whatever ``--out`` says;
+       two extractions into an empty folder failed in one of three trials with "subcircuit not
+       found".
+     - low
+     - Extraction and netlist writing take a lock on ``build/extract/.lock``.
+     - ``tests/test_flow.py::test_two_runs_extract_and_write_netlists_into_one_folder_at_once``
+   * - I6
+     - The run summary counted its failures before the capacitance comparison added its own, so
+       a failed comparison read "failures 0".
+     - low
+     - The comparison runs first.
+     - ``tests/test_timing_session.py::test_summary_counts_a_failed_capacitance_comparison``
+   * - I7
+     - The README said that ``ogleak lib`` writes a run summary, which it does not.
+     - low
+     - The README names what the command writes.
+     - ``tests/test_readme.py``
+   * - I8
+     - A Ctrl-C while libraries are renamed into place leaves some new beside some old, and a
+       worker stopped inside a cache write leaves a ``.tmp`` file, while the manual said that an
+       interrupted run leaves everything as it was (read, not run).
+     - low
+     - The manual says both. The libraries are still renamed into place one at a time.
+     - manual, section Command line
+   * - I9
+     - The write probe covered the output folder and its ``lib`` folder, but not ``lib/KIT``,
+       ``build/cache``, ``build/netlist`` or ``build/extract`` (read, not run, since the review
+       ran as root).
+     - low
+     - Each of them is probed.
+     - ``tests/test_flow.py::test_folder_that_cannot_be_written_stops_the_run_before_it_simulates``
+

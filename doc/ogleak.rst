@@ -169,6 +169,34 @@ settling sample below starts its floating nodes at three quarters of the supply 
 the same start Newton would stop at the same iterate, so the check could not see a point that
 the voltage test alone accepted (design review K2).
 
+The 10 mV solution is a start, not the answer. At 10 mV Newton stops as soon as its steps are
+small, and a current above the floor then still depends on where a floating node started: hd
+o21ai_1 !A1&!A2&!B1 at tt 1.80 V 25 C (about 7.6e-15 A on VPWR) gave 1.3734e-14, 1.3709e-14 and
+1.3736e-14 W from floating starts at a quarter, half and three quarters of the supply. Every
+point whose largest terminal current exceeds the floor of 1e-15 A is therefore finished: its
+device voltages are read back from the BSIM4 instances (a PMOS reports them multiplied by its
+type of -1), set as the device starts, and the point is solved again at the default ``vntol``
+of 1 uV and printed after a finish mark. The VPWR current of the same three starts then agrees
+within 2.3e-4, and what remains is the rounding of ngspice's source currents, which move in steps
+of 2^-60 A on VPWR at this current, so no start gives the printed eight digits exactly. The
+written power of such a state is less certain than that. VPB in this state carries nothing but
+the Kirchhoff residual, -2.08e-16 A after the finish against -8.3e-17 A at 10 mV and -1.32e-16 A
+with KLU, so the VPWR and VPB power (1.3970e-14 W finished) is known to about 1.6%, which is the
+residual times the supply over the power. A point below the floor keeps its 10 mV solution. Its floating nodes are
+held by little more than gmin, and the rounding of the currents moves Newton there by more than
+1 uV on every step, so the default ``vntol`` falls back to stepping even from the first
+solution.
+
+A finishing op can meet the same trouble above the floor, where a node floats between off PMOS
+at -40 C in the ss models (hdll a21oi_2 A1&A2&B1 at 1.28 V, 3.2e-15 A, whose floating node sits
+2 mV above the supply). A fallback note between a finish mark and its currents therefore keeps
+the point's 10 mV solution in place, the point is counted, and the run log names the first such
+point of each session. A fallback outside a finish fails the session as before. A finish runs
+with ``srcsteps=0``: a source stepping that fails leaves its state behind, and every later
+point of the session then misses Kirchhoff's law (design review I1). The default of 1 is set
+again after each finish, because the option left on for the whole session made the
+capacitance transients of hd o21ai_1 at ss -40 C fall back to gmin stepping.
+
 ngspice reports a fallback that succeeded (dynamic, true or spice3 gmin stepping, source stepping,
 the transient operating point) only as a note on standard error, and its point then looks like
 any other. ngspice therefore runs under ``stdbuf -oL -eL`` with standard error merged into its
@@ -187,14 +215,27 @@ note, and any error line, fails the session with the deck and the point named.
      - sum of source currents within 1e-3 of the largest plus 1e-15 A
    * - settling
      - six fixed points solved again at ``abstol=1e-17``, with every floating node started at
-       three quarters of the supply, move by at most 1e-3 of the current plus 1e-15 A
+       three quarters of the supply and finished as above, move by at most 1e-3 of the current
+       plus an absolute part: 1e-15 A for a state whose largest terminal current lies below
+       the floor, and otherwise 1e-3 of that largest current plus 2^-52 A (2.2e-16 A, sixteen
+       steps of ngspice's 2^-56 A), but never more than 1e-15 A. The largest change seen between
+       the floor and 2.2e-13 A, with every point of nine cells of both kits solved twice at tt,
+       ss and ff from 1.28 V to 1.95 V and -40 C to 150 C, was 1.7e-16 A. Below about 2.2e-13 A
+       the absolute part exceeds a thousandth of the current, so a start dependence of 0.2%
+       there stays within the bound, and the finish is what removes it
+   * - finish
+     - a fallback while a point above the floor is finished keeps its 10 mV solution and is
+       counted in the run log; a fallback anywhere else fails
 
 A session that fails a check leaves its cell out of the libraries and fails the run. Passing
 sessions are cached in ``build/cache`` under the hash of the deck with its includes expanded,
 the ngspice version line and a digest of every model file that the process section reaches.
 An entry that does not parse or fails its own hash is run again, and the run log says so.
-Each worker runs in its own folder under ``runs`` of the build folder (``build/runs``,
-``build/ci/runs``).
+The sessions of a run are run in a folder of their own under ``runs`` of the output folder, and
+its floor sessions in another (``build/runs/session-*`` and ``build/runs/floor-*``, each with one
+folder per worker), so two runs into the same output folder at the same time never read each
+other's decks. Such a folder is removed when all of its sessions have passed. When a session or
+an arc fails, the folder is kept with its decks and ngspice transcripts, and the run log names it.
 
 Timing tables
 -------------
@@ -244,8 +285,19 @@ largest transition over those side states, taken apart.
      - the shorter of the ramp and the expected output edge divided by 100, at least 0.05 ps and
        at most one 20,000th of the window, with the window a whole number of steps
    * - capacitance
-     - charge that the input source delivers over the whole window, divided by the supply, at an
-       index slew of 100 ps and the lightest load; the largest over the pin's side states, per edge
+     - charge that the input source delivers from the start of the input ramp to its end (the 0%
+       to 100% time), divided by the supply, at an index slew of 100 ps and the lightest load of
+       the grid; the largest over the pin's side states, per edge
+   * - end of a transient
+     - the last time point is printed (``reached``) and must lie within one step of the stop
+       time; an interruption line fails the transient, because ngspice keeps the points it
+       reached and ``meas ... integ`` then ends there without an error
+
+The pin charge is taken over the input ramp alone. Over a window in which every node settles,
+the charge is the difference between two DC states, the same for both edges and every load (hd
+inv_1 A: 2.0842 fF rise and 2.0842 fF fall). Over the ramp, the output's swing couples back
+through the gate-drain capacitance while the input moves, so the two edges and the load show
+in it. ``capacitance`` is the mean of ``rise_capacitance`` and ``fall_capacitance``.
 
 ngspice can stop a transient on a step of about 1e-24 s as it lands on the stop time, reporting
 "Timestep too small". Such a report passes when its time lies within one step of the stop, because
@@ -326,7 +378,14 @@ and per pin and arc:
 A proof corner that is not signed off has no ``lu_table_template``, ``max_capacitance`` or
 ``timing`` group. A cell whose leakage misses the kit at a proof corner (section Kit comparison
 of leakage) is written there without ``leakage_power``, ``leakage_current`` and
-``cell_leakage_power``, with its function, pins and capacitances.
+``cell_leakage_power``, with its function, pins and capacitances. OpenSTA ``report_power`` takes
+no leakage from such a cell and gives no warning, so on that library it counts only the cells
+whose leakage is written. The library therefore names each of these cells with its median in a
+header comment (``leakage left out: inv_1 65.9%, ...``). A library without such a cell has no
+such comment.
+
+No library holds ``internal_power``, so ``report_power`` shows zero internal power. Internal
+power is not characterised until release 3.
 
 The VPB power goes into the VPWR group because OpenSTA 3.1.0 ``report_power`` counts only groups
 related to the primary power pin. OpenSTA also replaces a group of zero or less with
@@ -378,9 +437,23 @@ keep every cell's leakage, which signoff and the read-back judge against ngspice
 models. Every written library of a kit and process whose proof corners leave a cell out carries
 a header comment ``kit comparison: the kit comparison of leakage leaves out, at the proof
 corners of process P, CELL at CORNER MEDIAN, ...``, and ``ogleak lib`` prints the same line for
-the process of its corner. ``ogleak run`` writes the comparison to ``build/reports/kit-leakage.md``
-with ``kit-leakage.json`` and the histogram ``kit-leakage.png``. The committed report Kit
-comparison of leakage gives the figures of the last full run with their measured cause.
+the process of its corner.
+
+A kit and process without a proof corner (hdll ss, whose only file holds no leakage data) has
+no cell's leakage compared with the kit, and its libraries keep the leakage of every cell. Every
+written library of it carries the header comment ``kit comparison: the hdll kit ships no leakage
+for process ss, so the process has no proof corner and no cell's leakage is compared with the
+kit``, ``ogleak lib`` prints the same line, and the report lists the pair under Processes
+without a proof corner. A process whose proof corners leave no cell out gets no header comment,
+and ``ogleak lib`` says that it leaves no cell out.
+
+``ogleak run``, ``ogleak write`` and ``ogleak lib`` fail when the shipped Liberty files of one of
+their kits hold no leakage value at any corner, naming the kit and saying that nothing was
+compared, as the read-back does.
+
+``ogleak run`` writes the comparison to ``build/reports/kit-leakage.md`` with
+``kit-leakage.json`` and the histogram ``kit-leakage.png``. The committed report Kit comparison
+of leakage gives the figures of the last full run with their measured cause.
 
 Own checks
 ----------
@@ -460,3 +533,23 @@ A missing ``PDK_ROOT``, a kit file that does not read or a refused corner ends t
 one line on standard error naming the item, and exit code 2. An argument that the parser
 refuses (a supply that is not a number) prints the usage line before its error, also with exit
 code 2. A run or check that finds a failure prints each one and exits with 1.
+
+``--workers`` is the number of sessions run at a time, each in one ngspice process. It defaults
+to the number of cores that the process may use (``os.sched_getaffinity``), so a run started
+under ``taskset -c 0-3`` runs four. ``ogleak run``, ``ogleak write`` and ``ogleak lib`` create
+the output folder, its ``lib`` folder with one folder per kit, ``build/cache``, ``build/netlist``
+and ``build/extract``, and write and remove a probe file in each, before anything is simulated. A folder that cannot be written ends the command with one line naming it
+and exit code 2.
+
+Ctrl-C ends the command with the one line ``ogleak: interrupted`` on standard error and exit code
+130. Sessions that have not started are cancelled, and the workers and their ngspice processes
+are stopped without waiting for them. The workers block SIGINT, and ngspice inherits the blocked
+signal, so a Ctrl-C never cuts a transient short. Ignoring the signal is not enough, because
+ngspice installs its own handler. Libraries are written at the end of a run and cache entries
+through a rename, so a run interrupted while it simulates leaves the earlier libraries and the
+cache as they were. Libraries are renamed into place one at a time, so a Ctrl-C while they are
+being written can leave some of this run's libraries beside earlier ones, and a worker stopped
+inside a cache write can leave a ``.tmp`` file in ``build/cache``, which is never read. The run
+folder of an interrupted run stays in place. Runs under one working directory share
+``build/extract`` and ``build/netlist``, and take a lock on ``build/extract/.lock`` while they
+extract and write netlists.

@@ -5,7 +5,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from ogleak import __version__, checks, corners, flow, junctions, kit, liberty, logic, measure, netlist, report, spice
+from ogleak import (__version__, checks, corners, flow, junctions, kit, liberty, logic, measure, netlist, report, spice,
+                    timing)
 
 ERRORS = (kit.KitError, corners.CornerError, netlist.NetlistError, junctions.JunctionError, spice.SpiceError,
           spice.CacheError, measure.MeasureError, liberty.LibertyError, checks.CheckError, logic.LogicError,
@@ -37,6 +38,8 @@ def plan_from(arguments):
 
 
 def summary(outcome, plan, path, details):
+    # first, so that a failed comparison is counted below
+    capacitance = capacitance_lines(outcome, plan)
     fresh = [item for key, item in outcome.timing.items() if key in outcome.fresh]
     transients = sum(item.transients for item in fresh)
     seconds = sum(item.seconds for item in fresh)
@@ -66,8 +69,39 @@ def summary(outcome, plan, path, details):
             heaviest = f"{item.grid.loads[-1] * 1e15:.1f} fF" if item.grid.loads else "none"
             lines.append(f"| {kit_name} | {short} | {process} | {len(item.grid.slews)} | {len(item.grid.loads)} | "
                          f"{heaviest} | {between} | {item.transients} |")
+    lines += capacitance
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def capacitance_lines(outcome, plan):
+    """The written rise and fall pin capacitances against the kit's at the kit's reference corner."""
+    reference = next(corner for corner in corners.SIGNED_OFF if corner.name == kit.REFERENCE_CORNER)
+    lines = []
+    for kit_name in plan.kits:
+        written = {}
+        for (owner, short, process), item in outcome.timing.items():
+            if owner != kit_name or process != reference.process:
+                continue
+            for corner in item.corners:
+                if (round(corner.vdd, 6), round(corner.temp, 6)) == (reference.vdd, reference.temp):
+                    written[kit.full_name(kit_name, short)] = corner.capacitance
+        if not written:
+            continue
+        try:
+            rows = timing.kit_capacitance(written, kit.shipped_capacitance(kit_name, reference.name, sorted(written)))
+        except (kit.KitError, timing.TimingError) as error:
+            outcome.failures.append(f"pin capacitance against the kit {kit_name} {reference.name}: {error}")
+            continue
+        errors = [row[-1] for row in rows]
+        worst = max(rows, key=lambda row: row[-1])
+        if not lines:
+            lines = ["", f"| kit | pin capacitances at {reference.name} | median error against the kit | largest |",
+                     "|---|---|---|---|"]
+        lines.append(f"| {kit_name} | {len(rows)} (rise and fall of {len(written)} cells) | "
+                     f"{checks.median(errors) * 100:.1f}% | {worst[0].split('__')[-1]} {worst[1]} {worst[2]} "
+                     f"{worst[3] * 1e15:.3f} fF against {worst[4] * 1e15:.3f} fF ({worst[5] * 100:.1f}%) |")
+    return lines
 
 
 def command_run(arguments, check=True):
@@ -92,11 +126,11 @@ def command_run(arguments, check=True):
             plan.left_out = frozenset().union(*(checks.listed_left_out(text, name) for name in names))
     outcome = flow.characterise(plan, details, check=check, listed=listed, kit_rows=rows)
     summary(outcome, plan, plan.build / "reports" / "characterise.md", details)
-    if outcome.comparisons:
+    if outcome.comparisons or outcome.no_proof or outcome.kit_failures:
         shipped = [item for kit_name in plan.kits for item in kit.shipped_files(kit_name)]
         written = report.kit_leakage(outcome.comparisons, outcome.kit_failures, details,
                                      plan.build / "reports" / "kit-leakage.md",
-                                     plan.build / "reports" / "kit-leakage.png", shipped)
+                                     plan.build / "reports" / "kit-leakage.png", shipped, sorted(outcome.no_proof))
         flow.say(f"kit comparison report: {written}")
     flow.say(f"{outcome.sessions} sessions, {outcome.model_loads} model loads, {outcome.seconds:.0f} s")
     for failure in outcome.failures:
@@ -129,6 +163,7 @@ def command_lib(arguments):
     flow.say(f"{corner.name}: {note}" if note else
              f"{corner.name}: the kit comparison of leakage leaves no cell out at the proof corners of process "
              f"{corner.process}")
+    flow.say(f"{outcome.sessions} sessions, {outcome.model_loads} model loads, {outcome.seconds:.0f} s")
     for failure in outcome.failures:
         flow.say(f"FAIL {failure}")
     return 1 if outcome.failures else 0
@@ -138,12 +173,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ogleak", description="state-dependent leakage Liberty for sky130")
     parser.add_argument("--version", action="version", version=f"ogleak {__version__}")
     commands = parser.add_subparsers(dest="command", required=True)
+    # the cores that this process may use, which taskset or a batch system can make fewer than the machine's
+    try:
+        cores = len(os.sched_getaffinity(0))
+    except AttributeError:
+        cores = os.cpu_count() or 1
 
     def common(sub):
         sub.add_argument("--ci", action="store_true", help="the CI sample under build/ci")
         sub.add_argument("--kit", action="append", choices=kit.KITS)
         sub.add_argument("--cell", action="append", help="short cell name, e.g. nand3_1")
-        sub.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+        sub.add_argument("--workers", type=int, default=cores)
 
     common(commands.add_parser("run", help="characterise, write the libraries and run the own checks"))
     common(commands.add_parser("write", help="characterise and write the libraries, no checks"))
@@ -156,7 +196,7 @@ def main(argv=None):
     lib.add_argument("--vdd", required=True, type=float)
     lib.add_argument("--temp", required=True, type=float)
     lib.add_argument("--out", default="build/user")
-    lib.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    lib.add_argument("--workers", type=int, default=cores)
 
     arguments = parser.parse_args(argv)
     if getattr(arguments, "workers", 1) < 1:
@@ -172,6 +212,9 @@ def main(argv=None):
     except ERRORS as error:
         print(f"ogleak: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("ogleak: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -1,4 +1,10 @@
+import contextlib
+import fcntl
 import multiprocessing
+import os
+import shutil
+import signal
+import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -68,6 +74,8 @@ class Outcome:
     listed: list = field(default_factory=list)
     comparisons: list = field(default_factory=list)
     kit_failures: list = field(default_factory=list)
+    # (kit, process) of every process of the run whose kit ships no leakage for it
+    no_proof: set = field(default_factory=set)
 
 
 def say(text):
@@ -103,6 +111,19 @@ def read_cells(plan):
     return cells
 
 
+@contextlib.contextmanager
+def _shared(extracted):
+    """Holds the extraction and netlist folders, which every run under this working directory
+    shares, so that two runs at once never read a half-written extraction or netlist."""
+    extracted.mkdir(parents=True, exist_ok=True)
+    with open(extracted / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
 def write_netlist(cell, junction_table, folder):
     path = folder / f"{cell.name}.sp"
     text = netlist.spice_text(cell, junction_table)
@@ -115,14 +136,15 @@ def write_netlists(cells, folder, extracted):
     """Netlists with the junctions of the kit layout, and the area check of each against it."""
     folder.mkdir(parents=True, exist_ok=True)
     paths, failures = {}, []
-    for kit_name in sorted({kit_name for kit_name, _ in cells}):
-        chosen = {short: cell for (owner, short), cell in cells.items() if owner == kit_name}
-        layout = junctions.extract(kit_name, [cell.name for cell in chosen.values()], extracted)
-        for short, cell in chosen.items():
-            path = write_netlist(cell, junctions.assign(cell, layout[cell.name]), folder)
-            paths[kit_name, short] = path
-            for line in checks.area_differences(path.read_text(), layout[cell.name], cell):
-                failures.append(f"areas {kit_name} {short}: {line}")
+    with _shared(extracted):
+        for kit_name in sorted({kit_name for kit_name, _ in cells}):
+            chosen = {short: cell for (owner, short), cell in cells.items() if owner == kit_name}
+            layout = junctions.extract(kit_name, [cell.name for cell in chosen.values()], extracted)
+            for short, cell in chosen.items():
+                path = write_netlist(cell, junctions.assign(cell, layout[cell.name]), folder)
+                paths[kit_name, short] = path
+                for line in checks.area_differences(path.read_text(), layout[cell.name], cell):
+                    failures.append(f"areas {kit_name} {short}: {line}")
     return paths, failures
 
 
@@ -138,9 +160,11 @@ def netlist_check(folder, extracted):
         except netlist.NetlistError as error:
             failures.append(f"netlist {short}: {error}")
             say(f"netlist hd {short}: FAIL, {error}")
-    table = junctions.junctions("hd", list(cells.values()), extracted)
+    with _shared(extracted):
+        table = junctions.junctions("hd", list(cells.values()), extracted)
+        for cell in cells.values():
+            write_netlist(cell, table[cell.name], folder)
     for short, cell in cells.items():
-        write_netlist(cell, table[cell.name], folder)
         try:
             differences = checks.compare_with_kit(cell, spice_path, table[cell.name])
         except (netlist.NetlistError, checks.CheckError) as error:
@@ -183,8 +207,14 @@ def sessions(plan, cells, paths):
 _worker_folder = None
 
 
-def _start_worker(queue):
+def _start_worker(queue, shield=False):
+    """shield keeps SIGINT from the worker and its ngspice, so that the parent alone stops the run."""
     global _worker_folder
+    if shield:
+        # ngspice installs its own SIGINT handler and would cut a transient short, but it keeps a
+        # blocked signal blocked, so SIGINT is blocked as well as ignored
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
     _worker_folder = queue.get()
 
 
@@ -197,6 +227,25 @@ def _run(session, cache_folder):
     return points, ran, notes, None, time.monotonic() - started, cell_timing
 
 
+def _stop_workers(pool):
+    """Cancels what has not started and stops every worker and its ngspice without waiting."""
+    processes = list(pool._processes.values())
+    pool.shutdown(wait=False, cancel_futures=True)
+    for process in processes:
+        # ngspice would run on to the end of its command, so it is stopped too, and before its
+        # worker, while its pid cannot have been reused
+        try:
+            children = Path(f"/proc/{process.pid}/task/{process.pid}/children").read_text().split()
+        except OSError:
+            children = []
+        for child in children:
+            try:
+                os.kill(int(child), signal.SIGTERM)
+            except ProcessLookupError:
+                pass
+        process.terminate()
+
+
 def run_sessions(plan, jobs, outcome, label="session"):
     """Runs (key, session) jobs on the worker pool and returns the points of those that passed.
 
@@ -205,39 +254,54 @@ def run_sessions(plan, jobs, outcome, label="session"):
     if not jobs:
         return results
     cache_folder = Path("build/cache")
-    # a folder per plan, so that the CI sample and a full run may run side by side
+    # a folder per call, so that runs into one output folder never share a deck
     runs = plan.build / "runs"
+    runs.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{label}-", dir=runs))
     workers = max(1, min(plan.workers, len(jobs)))
     context = multiprocessing.get_context("fork")
     queue = context.Queue()
     for number in range(workers):
-        queue.put(str(runs / f"w{number}"))
+        queue.put(str(folder / f"w{number}"))
+    kept = False
     with ProcessPoolExecutor(workers, mp_context=context, initializer=_start_worker,
-                             initargs=(queue,)) as pool:
-        futures = [pool.submit(_run, session, cache_folder) for _, session in jobs]
-        for done, ((key, session), future) in enumerate(zip(jobs, futures), 1):
-            points, ran, notes, error, seconds, cell_timing = future.result()
-            name = " ".join(str(part) for part in key)
-            outcome.sessions += 1
-            for note in notes:
-                say(f"[{done}/{len(jobs)}] {label} {name}: {note}")
-            if error:
-                outcome.failures.append(f"{label} {name}: {error}")
-                say(f"[{done}/{len(jobs)}] {label} {name}: failed, {error}")
-                continue
-            outcome.model_loads += ran
-            results[key] = points
-            source = f"ngspice {seconds:.1f} s" if ran else "cache"
-            tables = ""
-            if cell_timing is not None:
-                outcome.timing[key] = cell_timing
-                if ran:
-                    outcome.fresh.add(key)
-                tables = (f", {cell_timing.transients} transients on a {len(cell_timing.grid.slews)} by "
-                          f"{len(cell_timing.grid.loads)} grid")
-                for failure in cell_timing.failures:
-                    say(f"[{done}/{len(jobs)}] {label} {name}: arc failed, {failure}")
-            say(f"[{done}/{len(jobs)}] {label} {name}: {len(points)} points{tables} from {source}")
+                             initargs=(queue, True)) as pool:
+        try:
+            futures = [pool.submit(_run, session, cache_folder) for _, session in jobs]
+            for done, ((key, session), future) in enumerate(zip(jobs, futures), 1):
+                points, ran, notes, error, seconds, cell_timing = future.result()
+                name = " ".join(str(part) for part in key)
+                outcome.sessions += 1
+                for note in notes:
+                    say(f"[{done}/{len(jobs)}] {label} {name}: {note}")
+                if error:
+                    kept = True
+                    outcome.failures.append(f"{label} {name}: {error}")
+                    say(f"[{done}/{len(jobs)}] {label} {name}: failed, {error}")
+                    continue
+                outcome.model_loads += ran
+                results[key] = points
+                source = f"ngspice {seconds:.1f} s" if ran else "cache"
+                tables = ""
+                if cell_timing is not None:
+                    outcome.timing[key] = cell_timing
+                    if ran:
+                        outcome.fresh.add(key)
+                    tables = (f", {cell_timing.transients} transients on a {len(cell_timing.grid.slews)} by "
+                              f"{len(cell_timing.grid.loads)} grid")
+                    kept = kept or bool(ran and cell_timing.failures)
+                    for failure in cell_timing.failures:
+                        say(f"[{done}/{len(jobs)}] {label} {name}: arc failed, {failure}")
+                say(f"[{done}/{len(jobs)}] {label} {name}: {len(points)} points{tables} from {source}")
+        except KeyboardInterrupt:
+            _stop_workers(pool)
+            raise
+
+    # the decks of a failure stay for reading, the rest go
+    if kept and any(folder.iterdir()):
+        say(f"{label} decks and ngspice output kept in {folder}")
+    else:
+        shutil.rmtree(folder, ignore_errors=True)
     return results
 
 
@@ -339,12 +403,28 @@ def compare_with_kit(plan, cells, outcome):
                     comparison.add(short, written, shipped[data.name])
             except (kit.KitError, checks.CheckError) as error:
                 outcome.failures.append(f"kit comparison {kit_name} {corner.name}: {error}")
+                outcome.kit_failures.append(checks.KitFailure(kit_name, corner.name,
+                                                              f"{kit_name} {corner.name}: {error}"))
                 say(f"kit comparison {kit_name} {corner.name}: FAIL, {error}")
                 continue
             outcome.comparisons.append(comparison)
             left = ", ".join(f"{short} {checks.percent(comparison.medians[short])}" for short in comparison.left_out)
             say(f"kit comparison {kit_name} {corner.name}: median over {len(comparison.medians)} cells "
                 f"{checks.percent(comparison.overall)}, leakage left out of {left or 'no cell'}")
+
+        # processes without a proof corner, and a kit whose shipped files hold no leakage at all
+        if not plan.proof_processes:
+            continue
+        for process in plan.proof_processes:
+            if not any(corner.process == process for corner in plan.proof_corners(kit_name)):
+                outcome.no_proof.add((kit_name, process))
+                say(f"kit comparison {kit_name} {process}: {kit_note(outcome, kit_name, process)}")
+        if not plan.proof_corners(kit_name) and not kit.proof_corners(kit_name):
+            text = (f"the shipped Liberty files of {kit_name} hold no leakage value at any corner, "
+                    f"so nothing was compared")
+            outcome.failures.append(f"kit comparison {kit_name}: {text}")
+            outcome.kit_failures.append(checks.KitFailure(kit_name, None, text))
+            say(f"kit comparison {kit_name}: FAIL, {text}")
 
 
 def kit_left_out(outcome):
@@ -353,7 +433,11 @@ def kit_left_out(outcome):
 
 
 def kit_note(outcome, kit_name, process):
-    """The header comment of the libraries of a kit and process whose proof corners leave a cell out."""
+    """The header comment of the libraries of a kit and process that has no proof corner or whose
+    proof corners leave a cell out."""
+    if (kit_name, process) in outcome.no_proof:
+        return (f"the {kit_name} kit ships no leakage for process {process}, so the process has no proof corner "
+                f"and no cell's leakage is compared with the kit")
     missed = {}
     for item in outcome.comparisons:
         if item.kit == kit_name and item.corner.startswith(process + "_"):
@@ -415,6 +499,17 @@ def write_libraries(plan, cells, outcome, provenance):
             note = kit_note(outcome, kit_name, corner.process)
             if note:
                 details["kit comparison"] = note
+            # report_power takes no leakage from these cells and gives no warning, so each is named here
+            dropped = [item.name.split("__")[-1] for item in data if not item.leakage]
+            if dropped:
+                medians = {}
+                for item in outcome.comparisons:
+                    if (item.kit, item.corner) == (kit_name, corner.name):
+                        medians.update(item.medians)
+                named = ", ".join(f"{short} {checks.percent(medians[short])}" for short in dropped)
+                details["leakage left out"] = (f"{named} (median error against the kit at {corner.name}), so "
+                                               f"report_power on this library counts only the cells whose leakage "
+                                               f"is written")
             # a cell left out on a row of the pending list leaves the library complete as planned
             unlisted = []
             for short, reason, excusable in left_out:
@@ -479,14 +574,27 @@ def kit_gate(plan, outcome, rows):
     for failure in failures:
         say(f"FAIL kit comparison: {failure}")
     left = sum(len(item.left_out) for item in outcome.comparisons)
+    # a comparison that failed or compared nothing has already failed the run
+    verdict = "FAIL" if failures or outcome.kit_failures else "pass"
     say(f"kit comparison: {len(outcome.comparisons)} proof corners, {left} cell corners left out, "
-        f"{judged} written proof libraries read back, {'FAIL' if failures else 'pass'}")
+        f"{judged} written proof libraries read back, {verdict}")
     outcome.kit_failures += failures
     return [f"kit comparison {failure}" for failure in failures]
 
 
 def characterise(plan, provenance, check=True, listed=(), kit_rows=None):
     started = time.monotonic()
+
+    # an output folder that cannot be written would otherwise show only after every session
+    for folder in (plan.build, plan.libraries, *(plan.libraries / kit_name for kit_name in plan.kits),
+                   Path("build/cache"), plan.netlists, plan.extracted):
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            with tempfile.NamedTemporaryFile(dir=folder, prefix=".probe-"):
+                pass
+        except OSError as error:
+            raise OSError(f"output folder {folder} cannot be written ({error.strerror or error})") from None
+
     outcome = Outcome()
     if check:
         outcome.failures += netlist_check(plan.netlists, plan.extracted)

@@ -545,3 +545,31 @@ def shipped_files(kit):
 
 def proof_corners(kit):
     return [entry for entry in shipped_files(kit) if entry.role == "proof"]
+
+
+def shipped_capacitance(kit, corner_name, cells):
+    """rise_capacitance and fall_capacitance of every input pin of each cell in a shipped file, in F."""
+    path = shipped_liberty(kit, corner_name)
+    groups = _shipped_text(kit, path, list(cells)).groups
+    value, name = parse_header(header_text(path), path.name).capacitive_load_unit
+    prefix = {"ff": 1e-15, "pf": 1e-12}.get(str(name).lower())
+    if prefix is None:
+        raise KitError(f"{path.name}: capacitive_load_unit {name!r} is not understood")
+    found = {}
+    for cell in cells:
+        if groups[cell] is None:
+            raise KitError(f"{path.name}: no cell {cell}")
+        where = f"{path.name}: {cell}"
+        pins = {}
+        for pin in groups[cell].get_groups("pin"):
+            if _plain(single(pin, "direction", f"{where} pin {pin.args}")) != "input":
+                continue
+            edges = {edge: _leakage_figure(_plain(single(pin, f"{edge}_capacitance", f"{where} pin {pin.args}")),
+                                           f"{where} pin {pin.args} {edge}_capacitance") * value * prefix
+                     for edge in ("rise", "fall")}
+            for pin_name in pin.args:
+                pins[str(_plain(pin_name))] = edges
+        if not pins:
+            raise KitError(f"{where}: no input pin")
+        found[cell] = pins
+    return found

@@ -41,7 +41,8 @@ def number(value):
     value = float(value)
     if not math.isfinite(value):
         raise LibertyError(f"value {value} is not finite")
-    return "%.8g" % value
+    # negative zero would print as -0
+    return "%.8g" % (value + 0.0)
 
 
 def quoted(text):

@@ -5,18 +5,23 @@ from dataclasses import dataclass, field
 FLOOR = 1e-15
 KIRCHHOFF_RELATIVE = 1e-3
 SETTLE_RELATIVE = 1e-3
+# sixteen of ngspice's 2^-56 A steps; settling changes reached 1.7e-16 A between the floor and 2.2e-13 A
+RESOLUTION = 2.0 ** -52
 
 POINT = re.compile(r"^ogleak (point|settle) (\S+) (\S+) (\d+)\s*$")
+FINISH = re.compile(r"^ogleak (finish) (\S+) (\S+) (\d+)\s*$")
 VALUE = re.compile(r"^(\S+)#branch = (\S+)\s*$")
-FAILURE = re.compile(r"error|singular matrix|timestep too small|no convergence|could not find|aborted", re.I)
+FAILURE = re.compile(r"error|singular matrix|timestep too small|no convergence|could not find|aborted|interrupted|"
+                     r"pause requested", re.I)
 
 # ngspice reports a fallback that worked only as a note, and its point would look settled
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 
-EDGE_VALUES = ("delay", "transition", "charge")
+EDGE_VALUES = ("delay", "transition", "charge", "reached")
 EDGE_VALUE = re.compile(r"^(\w+) = (\S+)\s*$")
-EDGE_FAILURE = re.compile(r"error|failed|not available|warning|timestep too small|no convergence|aborted", re.I)
+EDGE_FAILURE = re.compile(r"error|failed|not available|warning|timestep too small|no convergence|aborted|"
+                          r"interrupted|pause requested", re.I)
 LAST_STEP = re.compile(r"timestep too small; time = (\S+),", re.I)
 ABORTED = "tran simulation(s) aborted"
 
@@ -31,6 +36,8 @@ class Point:
     temp: float
     state: int
     branch: dict = field(default_factory=dict)
+    # the fallback note of a finishing op that ngspice could not settle, whose first solution stands
+    kept: str = None
 
     @property
     def key(self):
@@ -50,6 +57,39 @@ def _point_after(lines, number):
     return "the end of the session"
 
 
+def _values(lines, number, sources, mark):
+    """The branch currents printed from line index number on, one line a source in order."""
+    branch = {}
+    for source in sources:
+        if number >= len(lines):
+            raise MeasureError(f"ngspice line {number}: {source} missing after {mark.strip()!r}")
+        value = VALUE.match(lines[number])
+        number += 1
+        if not value or value.group(1).lower() != source.lower():
+            raise MeasureError(f"ngspice line {number}: expected {source}#branch, read {lines[number - 1].strip()!r}")
+        try:
+            branch[source] = float(value.group(2))
+        except ValueError:
+            raise MeasureError(f"ngspice line {number}: garbled value {lines[number - 1].strip()!r}") from None
+    return branch, number
+
+
+def _mark(match, line, number):
+    try:
+        return float(match.group(2)), float(match.group(3)), int(match.group(4))
+    except ValueError:
+        raise MeasureError(f"ngspice line {number}: garbled point line {line.strip()!r}") from None
+
+
+def _needs_finish(point):
+    """Whether the deck finishes a point, None where its largest current is too near the floor for the
+    printed digits to tell."""
+    own = max(abs(value) for value in point.branch.values())
+    if abs(own - FLOOR) <= 1e-9 * FLOOR:
+        return None
+    return own > FLOOR
+
+
 def parse_session(text, sources, expected, settle):
     """Reads the points of one session log, in the order the deck printed them.
 
@@ -57,45 +97,64 @@ def parse_session(text, sources, expected, settle):
     that a note stands before the mark of the operating point that printed it. expected
     lists (vdd, temp, state) of the main loop; settle lists the indices of expected that
     the deck solves again at the tighter abstol.
+
+    A point above the floor is followed by a finish mark and the same point solved again
+    from its first solution at the default vntol, whose currents replace the first ones. A
+    fallback note between the finish mark and those currents leaves the first currents in
+    place and marks the point as kept; a fallback anywhere else fails the session.
     """
     lines = text.splitlines()
     for number, line in enumerate(lines, 1):
-        if FAILURE.search(line) or FALLBACK.search(line):
+        if FAILURE.search(line):
             raise MeasureError(f"ngspice line {number}, before {_point_after(lines, number)}: {line.strip()}")
     points, repeats = [], []
+    last = None
     done = False
     number = 0
     while number < len(lines):
         line = lines[number]
         number += 1
+        if FALLBACK.search(line):
+            raise MeasureError(f"ngspice line {number}, before {_point_after(lines, number)}: {line.strip()}")
+        if not line.startswith("ogleak"):
+            continue
+        finish = FINISH.match(line)
+        if last is not None and not finish and _needs_finish(last):
+            raise MeasureError(f"ngspice line {number}: the point {last.vdd:g} V {last.temp:g} C state {last.state} "
+                               f"lies above the floor and has no finish")
         if line.strip() == "ogleak done":
             done = True
-            continue
-        if not line.startswith("ogleak"):
+            last = None
             continue
         if done:
             raise MeasureError(f"ngspice line {number}: output after the end mark")
         match = POINT.match(line)
+        if finish:
+            if last is None or _key(*_mark(finish, line, number)) != last.key:
+                raise MeasureError(f"ngspice line {number}: finish mark {line.strip()!r} follows no such point")
+            if _needs_finish(last) is False:
+                raise MeasureError(f"ngspice line {number}: the point {last.vdd:g} V {last.temp:g} C state "
+                                   f"{last.state} lies below the floor and has a finish")
+            fallback = None
+            while number < len(lines) and not VALUE.match(lines[number]):
+                if FAILURE.search(lines[number]) or lines[number].startswith("ogleak"):
+                    break
+                if FALLBACK.search(lines[number]):
+                    fallback = fallback or lines[number].strip()
+                number += 1
+            branch, number = _values(lines, number, sources, line)
+            if fallback:
+                last.kept = fallback
+            else:
+                last.branch = branch
+            last = None
+            continue
         if not match:
             raise MeasureError(f"ngspice line {number}: garbled point line {line.strip()!r}")
-        kind = match.group(1)
-        try:
-            point = Point(float(match.group(2)), float(match.group(3)), int(match.group(4)))
-        except ValueError:
-            raise MeasureError(f"ngspice line {number}: garbled point line {line.strip()!r}") from None
-        for source in sources:
-            if number >= len(lines):
-                raise MeasureError(f"ngspice line {number}: {source} missing after {line.strip()!r}")
-            value_line = lines[number]
-            number += 1
-            value = VALUE.match(value_line)
-            if not value or value.group(1).lower() != source.lower():
-                raise MeasureError(f"ngspice line {number}: expected {source}#branch, read {value_line.strip()!r}")
-            try:
-                point.branch[source] = float(value.group(2))
-            except ValueError:
-                raise MeasureError(f"ngspice line {number}: garbled value {value_line.strip()!r}") from None
-        (points if kind == "point" else repeats).append(point)
+        point = Point(*_mark(match, line, number))
+        point.branch, number = _values(lines, number, sources, line)
+        (points if match.group(1) == "point" else repeats).append(point)
+        last = point
     if not done:
         raise MeasureError("ngspice log ends without the end mark")
     if [point.key for point in points] != [_key(*item) for item in expected]:
@@ -121,12 +180,20 @@ def kirchhoff(point, sources):
 
 
 def settling(points, repeats, settle, sources):
+    """The largest change of a source current between the session and its settling sample.
+
+    Each source may move by a share of its own current and an absolute part. That part is the
+    floor for a state whose largest terminal current lies below the floor, and otherwise a
+    share of that largest current plus the resolution of ngspice's source currents, never
+    more than the floor."""
     worst = 0.0
     for index, repeat in zip(settle, repeats):
         first = points[index]
+        own = max(abs(first.branch[source]) for source in sources)
+        absolute = FLOOR if own <= FLOOR else min(FLOOR, SETTLE_RELATIVE * own + RESOLUTION)
         for source in sources:
             change = abs(repeat.branch[source] - first.branch[source])
-            bound = SETTLE_RELATIVE * abs(first.branch[source]) + FLOOR
+            bound = SETTLE_RELATIVE * abs(first.branch[source]) + absolute
             if change > bound:
                 raise MeasureError(f"{source} moves by {change:.3e} A at abstol=1e-17 (bound {bound:.3e} A) "
                                    f"at {first.vdd} V {first.temp} C state {first.state}")
@@ -185,4 +252,10 @@ def parse_edge(lines, sent=(), window=None):
     for name, value in values.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is {value}")
+    # an interrupted transient keeps the points it reached, and integ then ends there unasked
+    if window is None:
+        raise MeasureError("the transient's stop time is not known, so its end cannot be checked")
+    stop, step = window
+    if values["reached"] < stop - step:
+        raise MeasureError(f"the transient ends at {values['reached']:.6g} s, before its stop time {stop:.6g} s")
     return values

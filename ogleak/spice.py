@@ -14,11 +14,14 @@ from ogleak import kit, logic, measure, timing
 
 DECKS = Path(__file__).parent / "decks"
 SETTLE_POINTS = 6
+START_VNTOL = 1e-2
+FINISH_VNTOL = 1e-6
 SESSION_GMIN = 1e-16
 FLOOR_GMIN = 1e-17
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.I)
 LIBRARY = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)', re.I)
 SECTION = re.compile(r"^\s*\.(lib|endl)\s+(\S+)\s*$", re.I)
+FIELD = re.compile(r"@[A-Z]+@")
 
 
 class SpiceError(Exception):
@@ -70,13 +73,15 @@ class Session(_CellSources):
 
 @dataclass(frozen=True)
 class PointSession(_CellSources):
-    """Chosen points of one cell and process, each solved once at the given gmin."""
+    """Chosen points of one cell and process, each solved once at the given gmin, with floating
+    nodes started at the share floating of the supply."""
     cell: object
     process: str
     chosen: tuple
     netlist: Path
     gmin: float = FLOOR_GMIN
     models: tuple = ()
+    floating: float = 0.5
 
     @property
     def points(self):
@@ -124,6 +129,36 @@ def device_starts(cell, state, vdd=None, floating=0.5):
     return lines
 
 
+def device_finish(cell, sources, mark):
+    """Lines that, where the point just solved and printed carries a current above the floor,
+    start every device from that solution, solve it once more at the default vntol and print
+    it again after the mark line.
+
+    The first op at 10 mV ends Newton as soon as its steps are small, so a current above the
+    floor still depends on where a floating node started. A node held by little more than
+    gmin can keep Newton from settling at the default vntol even from that solution, and
+    ngspice then falls back to stepping; the parser keeps the first solution of such a point
+    and counts it."""
+    lines = [f"let ogleak_own = abs({sources[0]}#branch)"]
+    for source in sources[1:]:
+        lines.append(f"let ogleak_own = (ogleak_own + abs({source}#branch) "
+                     f"+ abs(ogleak_own - abs({source}#branch))) / 2")
+    lines.append(f"if ogleak_own > {measure.FLOOR:g}")
+    for number, device in enumerate(cell.devices):
+        # BSIM4 keeps its terminal voltages multiplied by the type, while ic takes them as they are
+        sign = "-" if device.polarity == "p" else ""
+        path = device_path(device)
+        lines += [f"  let ogleak_{part}{number} = {sign}@{path}[v{part}]" for part in ("ds", "gs", "bs")]
+    for number, device in enumerate(cell.devices):
+        lines.append(f"  alter {device_path(device)} ic = [ $&ogleak_ds{number} $&ogleak_gs{number} "
+                     f"$&ogleak_bs{number} ]")
+    printed = "print " + " ".join(f"{source}#branch" for source in sources)
+    # a failed source stepping leaves its state behind and spoils every later point, so a finish, whose
+    # fallback keeps the first solution, never tries it; elsewhere any fallback fails the session
+    return lines + [f"  {mark}", f"  option vntol={FINISH_VNTOL:g} srcsteps=0", "  op",
+                    f"  option vntol={START_VNTOL:g} srcsteps=1", f"  {printed}", "end"]
+
+
 def device_resets(cell):
     return [f"alter {device_path(device)} ic = [ 0 0 0 ]" for device in cell.devices]
 
@@ -139,7 +174,9 @@ def _one_point(session, vdd, temp, state, mark, floating=0.5):
     lines += [f"alter {source_name(pin)} dc={_number(vdd) if state.level(pin) else 0}"
               for pin in session.cell.inputs]
     lines += device_starts(session.cell, state, vdd, floating)
-    return lines + ["op", f'echo "ogleak {mark} {_number(vdd)} {_number(temp)} {state.index}"', printed]
+    where = f"{_number(vdd)} {_number(temp)} {state.index}"
+    lines += ["op", f'echo "ogleak {mark} {where}"', printed]
+    return lines + device_finish(session.cell, session.sources, f'echo "ogleak finish {where}"')
 
 
 def render(session):
@@ -175,7 +212,7 @@ def render(session):
         template = (DECKS / "points.sp").read_text()
         chosen = []
         for vdd, temp, index in session.points:
-            chosen += _one_point(session, vdd, temp, session.states[index], "point")
+            chosen += _one_point(session, vdd, temp, session.states[index], "point", session.floating)
         fields.update(GMIN=f"{session.gmin:g}", POINTS="\n".join(chosen))
     else:
         template = (DECKS / "leakage.sp").read_text()
@@ -186,6 +223,8 @@ def render(session):
                        for pin in cell.inputs]
             states += ["    " + line for line in device_starts(cell, state)]
             states += ["    op", f'    echo "ogleak point $vdd $celsius {state.index}"', "    " + printed]
+            states += ["    " + line for line in device_finish(cell, session.sources,
+                                                                f'echo "ogleak finish $vdd $celsius {state.index}"')]
         settle = []
         for index in session.settle:
             vdd, temp, state_index = session.points[index]
@@ -201,8 +240,9 @@ def render(session):
     text = template
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
-    if "@" in text:
-        raise SpiceError(f"deck template leaves a field unfilled: {text[text.index('@'):][:40]!r}")
+    unfilled = FIELD.search(text)
+    if unfilled:
+        raise SpiceError(f"deck template leaves a field unfilled: {text[unfilled.start():][:40]!r}")
     return text
 
 
@@ -473,6 +513,11 @@ def _judge(session, log, folder):
     return points
 
 
+def _body(points):
+    return {"points": [[p.vdd, p.temp, p.state, p.branch] for p in points], "ngspice": ngspice_version(),
+            "kept": [[p.vdd, p.temp, p.state, p.kept] for p in points if p.kept]}
+
+
 def run_session(session, deck, folder):
     """Operating points and, where the session times its cell, the tables, in one ngspice process."""
     pipe = Pipe(folder)
@@ -486,7 +531,7 @@ def run_session(session, deck, folder):
             raise SpiceError(f"{session.cell.name} {session.process} deck {Path(folder) / 'deck.sp'} stopped "
                              f"before its operating points ended: {' | '.join(errors[:3])}")
         points = _judge(session, "\n".join(log[:ends[0] + 1]), folder)
-        body = {"points": [[p.vdd, p.temp, p.state, p.branch] for p in points], "ngspice": ngspice_version()}
+        body = _body(points)
         if session.timed:
             before = pipe.seconds
             try:
@@ -524,11 +569,16 @@ def simulate(session, cache, folder):
         else:
             log = run_ngspice(deck, folder)
             points = _judge(session, log, folder)
-            body = {"points": [[p.vdd, p.temp, p.state, p.branch] for p in points], "ngspice": ngspice_version()}
+            body = _body(points)
         if body.pop("cacheable", True):
             cache.put(key, body)
         ran = True
     points = [measure.Point(vdd, temp, state, dict(branch)) for vdd, temp, state, branch in body["points"]]
+    kept = body.get("kept", [])
+    if kept:
+        vdd, temp, state, note = kept[0]
+        notes.append(f"{len(kept)} points above the floor keep their solution at vntol {START_VNTOL:g}, because "
+                     f"ngspice falls back at vntol {FINISH_VNTOL:g} (first {vdd:g} V {temp:g} C state {state}: {note})")
     if [point.key for point in points] != [measure._key(*item) for item in session.points]:
         raise SpiceError(f"cache entry {key} does not match the session of {session.cell.name}")
     cell_timing = None

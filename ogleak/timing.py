@@ -196,6 +196,7 @@ def commands(transient, thresholds, sources, inputs, output):
         # twelve digits keep the window on the whole number of steps the runner sized
         "step": f"{transient.step:.12g}",
         "stop": f"{transient.stop:.12g}",
+        "ramp_end": f"{ramp:.12g}",
         "input": case.pin,
         "output": output,
         "input_level": _number(crossing * vdd),
@@ -501,3 +502,23 @@ def characterise(cell, corners, run, thresholds, pins_only=()):
             continue
         results.append(corner)
     return CellTiming(grid, results, failures, runner.transients, runner.retries, between)
+
+
+def kit_capacitance(written, shipped):
+    """(cell, pin, edge, written, shipped, relative error) of every input pin and edge, from
+    {cell: {pin: {edge: F}}} of the written library and of the kit."""
+    rows = []
+    for cell, pins in sorted(written.items()):
+        if cell not in shipped:
+            raise TimingError(f"the kit ships no {cell}")
+        if sorted(pins) != sorted(shipped[cell]):
+            raise TimingError(f"{cell} has input pins {sorted(pins)} written and {sorted(shipped[cell])} shipped")
+        for pin, edges in sorted(pins.items()):
+            for edge in ("rise", "fall"):
+                value, reference = edges.get(edge), shipped[cell][pin].get(edge)
+                if value is None or reference is None or not reference > 0 or not value > 0:
+                    raise TimingError(f"{cell} pin {pin} {edge} capacitance {value!r} written, {reference!r} shipped")
+                rows.append((cell, pin, edge, value, reference, abs(value - reference) / reference))
+    if not rows:
+        raise TimingError("no pin capacitance was compared with the kit")
+    return rows

@@ -104,3 +104,115 @@ def test_lib_says_so_when_no_cell_is_left_out(monkeypatch, capsys):
     monkeypatch.setattr(flow, "characterise", lambda plan, details, check=True: flow.Outcome())
     assert cli.main(["lib", "--kit", "hd", "--process", "tt", "--vdd", "1.70", "--temp", "110"]) == 0
     assert "leaves no cell out at the proof corners of process tt" in capsys.readouterr().out
+
+
+def test_lib_prints_sessions_model_loads_and_time(monkeypatch, capsys):
+    outcome = flow.Outcome(sessions=18, model_loads=9, seconds=12.4)
+    monkeypatch.setattr(flow, "characterise", lambda plan, details, check=True: outcome)
+    assert cli.main(["lib", "--kit", "hd", "--process", "tt", "--vdd", "1.70", "--temp", "110"]) == 0
+    assert "\n18 sessions, 9 model loads, 12 s\n" in capsys.readouterr().out
+
+
+def compared_only(plan, details, check=True):
+    """The kit comparison of a run without operating points, read from the kit on this machine."""
+    outcome = flow.Outcome()
+    flow.find_proof(plan)
+    flow.compare_with_kit(plan, {}, outcome)
+    return outcome
+
+
+def test_lib_says_that_hdll_ss_has_no_proof_corner(monkeypatch, capsys):
+    monkeypatch.setattr(flow, "characterise", compared_only)
+    assert cli.main(["lib", "--kit", "hdll", "--process", "ss", "--vdd", "1.60", "--temp", "100"]) == 0
+    printed = capsys.readouterr().out
+    assert ("ss_100C_1v60: the hdll kit ships no leakage for process ss, so the process has no proof corner and "
+            "no cell's leakage is compared with the kit") in printed
+    assert "leaves no cell out" not in printed and "FAIL" not in printed
+
+
+def test_run_writes_the_kit_report_when_no_corner_was_compared(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/pending").write_text("")
+    text = "the shipped Liberty files of hdll hold no leakage value at any corner, so nothing was compared"
+
+    def nothing(plan, details, check=True, listed=(), kit_rows=None):
+        outcome = flow.Outcome()
+        outcome.no_proof = {("hdll", process) for process in corners.PROCESSES}
+        outcome.kit_failures.append(flow.checks.KitFailure("hdll", None, text))
+        outcome.failures.append(f"kit comparison hdll: {text}")
+        return outcome
+
+    monkeypatch.setattr(flow, "characterise", nothing)
+    assert cli.main(["run", "--kit", "hdll", "--workers", "1"]) == 1
+    written = (tmp_path / "build/reports/kit-leakage.md").read_text()
+    assert "| hdll | ss |" in written and f"- {text}" in written
+    assert f"FAIL kit comparison hdll: {text}" in capsys.readouterr().out
+
+
+# workers and output folder
+
+@pytest.fixture
+def captured(monkeypatch, tmp_path):
+    """The plan of each command, which simulates nothing."""
+    plans = []
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/pending").write_text("")
+
+    def characterise(plan, details, check=True, listed=(), kit_rows=None):
+        plans.append(plan)
+        return flow.Outcome()
+
+    def readback_only(plan):
+        plans.append(plan)
+        return []
+
+    monkeypatch.setattr(flow, "characterise", characterise)
+    monkeypatch.setattr(flow, "readback_only", readback_only)
+    monkeypatch.setattr(cli.os, "cpu_count", lambda: 8)
+    return plans
+
+
+COMMANDS = [["lib", "--kit", "hd", "--process", "tt", "--vdd", "1.70", "--temp", "110"],
+            ["run", "--kit", "hd", "--cell", "inv_1"], ["write", "--kit", "hd", "--cell", "inv_1"],
+            ["check", "readback", "--kit", "hd", "--cell", "inv_1"]]
+
+
+@pytest.mark.parametrize("cores", [{3}, {0, 5}, set(range(9))], ids=["one", "two", "nine"])
+@pytest.mark.parametrize("words", COMMANDS, ids=[words[0] for words in COMMANDS])
+def test_workers_default_to_the_cores_this_process_may_use(captured, monkeypatch, words, cores):
+    monkeypatch.setattr(cli.os, "sched_getaffinity", lambda pid: cores)
+    assert cli.main(words) == 0
+    assert [plan.workers for plan in captured] == [len(cores)]
+
+
+@pytest.mark.parametrize("count, workers", [(8, 8), (None, 1)])
+def test_workers_default_without_an_affinity_call(captured, monkeypatch, count, workers):
+    monkeypatch.delattr(cli.os, "sched_getaffinity")
+    monkeypatch.setattr(cli.os, "cpu_count", lambda: count)
+    assert cli.main(COMMANDS[0]) == 0
+    assert captured[0].workers == workers
+
+
+def test_workers_given_override_the_default(captured, monkeypatch, capsys):
+    monkeypatch.setattr(cli.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    assert cli.main(COMMANDS[0] + ["--workers", "1"]) == 0
+    assert captured[0].workers == 1
+    with pytest.raises(SystemExit):
+        cli.main(COMMANDS[0] + ["--workers", "0"])
+    assert "--workers must be at least 1" in capsys.readouterr().err and len(captured) == 1
+
+
+def test_lib_refuses_an_output_folder_it_cannot_write_before_simulating(monkeypatch, tmp_path, capsys):
+    def refuse(*arguments, **keywords):
+        raise AssertionError("the command simulated before refusing its output folder")
+
+    for name in ("netlist_check", "read_cells", "write_netlists", "simulate"):
+        monkeypatch.setattr(flow, name, refuse)
+    taken = tmp_path / "taken"
+    taken.write_text("")
+    code = cli.main(["lib", "--kit", "hd", "--process", "tt", "--vdd", "1.70", "--temp", "110", "--workers", "1",
+                     "--out", str(taken / "out")])
+    assert code == 2
+    assert f"output folder {taken / 'out'} cannot be written" in one_line(capsys)

@@ -1,3 +1,4 @@
+import multiprocessing
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -234,3 +235,113 @@ def test_proof_corner_without_a_compared_cell_fails_and_the_run_goes_on(plan, mo
     flow.compare_with_kit(made, cells, outcome)
     assert outcome.failures == ["kit comparison hd tt_025C_1v80: no cell has operating points to compare"]
     assert outcome.comparisons == []
+
+
+# output folder
+
+def refuse(*arguments, **keywords):
+    raise AssertionError("the run went on past an output folder that cannot be written")
+
+
+@pytest.mark.parametrize("taken", ["build", "build/lib", "build/lib/hd"])
+def test_folder_that_cannot_be_written_stops_the_run_before_it_simulates(tmp_path, monkeypatch, taken):
+    # a regular file in the way stops mkdir even for root, where a read-only mode would not
+    (tmp_path / taken).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / taken).write_text("")
+    for name in ("netlist_check", "read_cells", "write_netlists", "simulate", "run_sessions"):
+        monkeypatch.setattr(flow, name, refuse)
+    build = tmp_path / "build" / "user" if taken == "build" else tmp_path / "build"
+    made = flow.Plan(build=build, kits=("hd",), cells=("inv_1",), corners=(CORNER,))
+    folder = {"build": build, "build/lib": made.libraries, "build/lib/hd": made.libraries / "hd"}[taken]
+    with pytest.raises(OSError, match=f"output folder {folder} cannot be written"):
+        flow.characterise(made, PROVENANCE)
+
+
+def test_folder_check_leaves_nothing_behind(tmp_path, monkeypatch):
+    def reached(*arguments, **keywords):
+        raise RuntimeError("reached the netlist check")
+
+    monkeypatch.setattr(flow, "netlist_check", reached)
+    made = flow.Plan(build=tmp_path / "build", kits=("hd",), cells=("inv_1",), corners=(CORNER,))
+    with pytest.raises(RuntimeError, match="reached the netlist check"):
+        flow.characterise(made, PROVENANCE)
+    assert sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*")) == ["build", "build/lib", "build/lib/hd"]
+
+
+# run folders
+
+def deck_reader(barrier):
+    """A session stand-in that writes its corner into its run folder, waits for the other run
+    to do the same, and reads the deck back as ngspice would."""
+    def simulate(session, cache, folder):
+        deck = Path(folder) / "deck.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(f"* corner {session.corner}\n")
+        barrier.wait(30)
+        return [deck.read_text(), str(folder)], True, [], None
+    return simulate
+
+
+def corner_run(build, corner, results):
+    outcome = flow.Outcome()
+    found = flow.run_sessions(flow.Plan(build=build, workers=1),
+                              [(("hd", "inv_1", "tt"), SimpleNamespace(corner=corner))], outcome)
+    results.put((corner, found.get(("hd", "inv_1", "tt")), outcome.failures))
+
+
+def test_two_runs_into_one_folder_read_their_own_decks(tmp_path, monkeypatch):
+    context = multiprocessing.get_context("fork")
+    barrier, results = context.Barrier(2), context.Queue()
+    monkeypatch.setattr(spice, "simulate", deck_reader(barrier))
+    runs = [context.Process(target=corner_run, args=(tmp_path / "build", corner, results))
+            for corner in ("tt_025C_1v80", "ff_125C_1v95")]
+    for run in runs:
+        run.start()
+    try:
+        found = dict((corner, (points, failures)) for corner, points, failures in
+                     (results.get(timeout=60) for _ in runs))
+    finally:
+        for run in runs:
+            run.join(10)
+            if run.is_alive():
+                run.kill()
+    for corner, (points, failures) in found.items():
+        assert failures == [] and points[0] == f"* corner {corner}\n", (corner, points, failures)
+    folders = [Path(points[1]) for points, _ in found.values()]
+    assert folders[0] != folders[1] and all(folder.parent.parent == tmp_path / "build/runs" for folder in folders)
+    # a run that passed takes its own folder away and nothing else
+    assert list((tmp_path / "build/runs").iterdir()) == []
+
+
+def test_failed_session_keeps_its_run_folder(tmp_path, monkeypatch, capsys):
+    def failing(session, cache, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "deck.sp").write_text("* failing deck\n")
+        raise spice.SpiceError(f"deck {Path(folder) / 'deck.sp'} stopped")
+
+    monkeypatch.setattr(spice, "simulate", failing)
+    outcome = flow.Outcome()
+    other = tmp_path / "build/runs/session-other"
+    other.mkdir(parents=True)
+    assert flow.run_sessions(flow.Plan(build=tmp_path / "build", workers=1),
+                             [(("hd", "inv_1", "tt"), SimpleNamespace())], outcome) == {}
+    decks = list((tmp_path / "build/runs").glob("session-*/w0/deck.sp"))
+    assert len(decks) == 1 and decks[0].read_text() == "* failing deck\n"
+    assert outcome.failures == [f"session hd inv_1 tt: SpiceError: deck {decks[0]} stopped"]
+    assert f"session decks and ngspice output kept in {decks[0].parent.parent}" in capsys.readouterr().out
+    assert other.is_dir()
+
+
+def _netlists_into(folder):
+    plan = flow.Plan(build=folder / "build", kits=("hd",), cells=("inv_1", "nand2_1", "o21ai_1"))
+    paths, failures = flow.write_netlists(flow.read_cells(plan), folder / "netlist", folder / "extract")
+    return sorted(path.name for path in paths.values()), failures
+
+
+def test_two_runs_extract_and_write_netlists_into_one_folder_at_once(tmp_path):
+    """Without the lock around the shared extraction, one of three such pairs failed with
+    "subcircuit not found" (design review I5)."""
+    context = multiprocessing.get_context("fork")
+    with context.Pool(2) as pool:
+        results = pool.map(_netlists_into, [tmp_path, tmp_path])
+    assert results[0] == results[1] and len(results[0][0]) == 3 and not results[0][1]

@@ -156,3 +156,14 @@ def test_macro_name_must_match_whole(monkeypatch, tmp_path):
     assert kit.cell_area("hd", "case_10") == pytest.approx(6.0)
     with pytest.raises(kit.KitError, match="no LEF macro case_1 "):
         kit.cell_area("hd", "case_1")
+
+
+def test_shipped_pin_capacitance_in_farads():
+    found = kit.shipped_capacitance("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__inv_1"])
+    assert found == {"sky130_fd_sc_hd__inv_1": {"A": {"rise": pytest.approx(2.390e-15, rel=1e-9),
+                                                      "fall": pytest.approx(2.214e-15, rel=1e-9)}}}
+
+
+def test_shipped_pin_capacitance_of_a_missing_cell_fails():
+    with pytest.raises(kit.KitError, match="no cell sky130_fd_sc_hd__nocell_1"):
+        kit.shipped_capacitance("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__nocell_1"])

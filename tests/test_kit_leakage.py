@@ -1,3 +1,4 @@
+import gzip
 import re
 import shutil
 import subprocess
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ogleak import checks, corners, flow, kit, liberty
+from ogleak import checks, cli, corners, flow, kit, liberty, logic, measure, spice
 from ogleak.liberty import CellData, StateData
 
 CORNER = corners.Corner("tt", 1.80, 25)
@@ -277,3 +278,203 @@ def test_nand2_error_at_tt_025C_against_a_hand_calculation(tmp_path, monkeypatch
     power = 1.8 * (float(values["supply_current"]) + float(values["nwell_current"]))
     assert power > 1e-15
     assert error == pytest.approx(abs(power - shipped) / shipped, rel=0.01)
+
+
+# a kit and process without a proof corner
+
+def stripped_hdll(folder):
+    """A PDK_ROOT whose hdll Liberty files are the kit's own with every leakage_power group removed."""
+    real = kit.pdk_root()
+    (folder / "sky130A").symlink_to(real / "sky130A")
+    library = folder / "sky130_fd_sc_hdll"
+    library.mkdir()
+    for item in (real / "sky130_fd_sc_hdll").iterdir():
+        if item.name != "nldm":
+            (library / item.name).symlink_to(item)
+    (library / "nldm").mkdir()
+    group = re.compile(r"^[ \t]*leakage_power[ \t]*\([ \t]*\)[ \t]*\{[^{}]*\}[ \t]*\n", re.MULTILINE)
+    for path in sorted((real / "sky130_fd_sc_hdll/nldm").glob("*.lib.gz")):
+        with gzip.open(path, "rt", encoding="utf-8") as stream:
+            text, removed = group.subn("", stream.read())
+        assert removed and not kit._LEAKAGE_GROUP.search(text)
+        with gzip.open(library / "nldm" / path.name, "wt", encoding="utf-8", compresslevel=1) as stream:
+            stream.write(text)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def stripped_root(tmp_path_factory):
+    return stripped_hdll(tmp_path_factory.mktemp("pdk"))
+
+
+@pytest.fixture
+def stripped(stripped_root, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(stripped_root))
+    assert [entry.role for entry in kit.shipped_files("hdll")] == ["no leakage"] * 3
+
+
+def compared(kits, processes, build):
+    plan = flow.Plan(build=build, kits=kits, cells=("inv_1",), corners=(), proof_processes=processes)
+    outcome = flow.Outcome()
+    flow.find_proof(plan)
+    flow.compare_with_kit(plan, {}, outcome)
+    return plan, outcome
+
+
+NOTHING = "the shipped Liberty files of hdll hold no leakage value at any corner, so nothing was compared"
+
+
+def test_kit_without_any_shipped_leakage_fails_as_nothing_compared(stripped, tmp_path, capsys):
+    plan, outcome = compared(("hdll",), corners.PROCESSES, tmp_path)
+    assert outcome.failures == [f"kit comparison hdll: {NOTHING}"]
+    assert outcome.no_proof == {("hdll", "tt"), ("hdll", "ss"), ("hdll", "ff")}
+    assert flow.kit_gate(plan, outcome, checks.KitRows()) == []
+    assert capsys.readouterr().out.splitlines()[-1] == ("kit comparison: 0 proof corners, 0 cell corners left out, "
+                                                        "0 written proof libraries read back, FAIL")
+
+
+def test_lib_on_a_kit_without_any_shipped_leakage_fails(stripped, monkeypatch, tmp_path, capsys):
+    def compared_only(plan, details, check=True):
+        return compared(plan.kits, plan.proof_processes, tmp_path)[1]
+
+    monkeypatch.setattr(flow, "characterise", compared_only)
+    assert cli.main(["lib", "--kit", "hdll", "--process", "tt", "--vdd", "1.80", "--temp", "40"]) == 1
+    printed = capsys.readouterr().out
+    assert "tt_040C_1v80: the hdll kit ships no leakage for process tt, so the process has no proof corner" in printed
+    assert f"FAIL kit comparison hdll: {NOTHING}" in printed
+
+
+def test_kit_with_leakage_at_other_processes_compares_nothing_at_ss_and_passes(tmp_path):
+    _, outcome = compared(("hdll",), ("ss",), tmp_path)
+    assert outcome.failures == [] and outcome.kit_failures == []
+    assert outcome.no_proof == {("hdll", "ss")}
+    # tt has proof corners, which fail here only because no cell was simulated
+    _, outcome = compared(("hdll",), ("tt",), tmp_path)
+    assert outcome.no_proof == set() and len(outcome.failures) == 1
+    assert "hdll tt_025C_1v80: no cell has operating points" in outcome.failures[0]
+
+
+def test_proof_corner_whose_comparison_failed_fails_the_gate_line(tmp_path, capsys):
+    plan = flow.Plan(build=tmp_path, kits=("hd",), cells=("inv_1",), corners=(), proof={"hd": (CORNER,)})
+    outcome = flow.Outcome()
+    flow.compare_with_kit(plan, {}, outcome)
+    assert outcome.failures == ["kit comparison hd tt_025C_1v80: no cell has operating points to compare"]
+    assert flow.kit_gate(plan, outcome, checks.KitRows()) == []
+    assert capsys.readouterr().out.splitlines()[-1].endswith(", FAIL")
+
+
+# header comments
+
+def points(cell, vdd, temp, supplied=lambda index: 2e-12 * (index + 1)):
+    made = []
+    for state in logic.states(cell):
+        current = supplied(state.index)
+        branch = {"vvpwr": -current, "vvpb": -1e-13, "vvgnd": current, "vvnb": 1e-13}
+        branch.update({spice.source_name(pin): 0.0 for pin in cell.inputs})
+        made.append(measure.Point(vdd, temp, state.index, branch))
+    return made
+
+
+def test_every_library_of_a_process_without_proof_corner_says_so(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "TIMED_CELLS", ())
+    corner = corners.Corner("ss", 1.60, 100)
+    plan = flow.Plan(build=tmp_path, kits=("hdll",), cells=("inv_1", "buf_1"), corners=(corner,),
+                     proof_processes=("ss",))
+    cells = flow.read_cells(plan)
+    outcome = flow.Outcome()
+    flow.find_proof(plan)
+    flow.compare_with_kit(plan, cells, outcome)
+    for short in plan.cells:
+        outcome.results["hdll", short, "ss"] = points(cells["hdll", short], 1.60, 100.0)
+    flow.write_libraries(plan, cells, outcome, PROVENANCE)
+    text = flow.library_path(plan, "hdll", corner).read_text()
+    assert ("/* kit comparison: the hdll kit ships no leakage for process ss, so the process has no proof corner "
+            "and no cell's leakage is compared with the kit */") in text.splitlines()
+    assert "leakage left out" not in text and text.count("leakage_power (") == 2 + 2
+    assert not outcome.failures
+
+
+def test_library_names_its_own_left_out_cells_with_their_medians(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "TIMED_CELLS", ())
+    hundred = corners.Corner("tt", 1.80, 100)
+    plan = flow.Plan(build=tmp_path, kits=("hd",), cells=("inv_1", "buf_1"), corners=(CORNER,),
+                     proof={"hd": (CORNER, hundred)}, proof_libraries=True)
+    cells = flow.read_cells(plan)
+    outcome = flow.Outcome()
+    truth = {}
+    for short in plan.cells:
+        cell = cells["hd", short]
+        outcome.results["hd", short, "tt"] = points(cell, 1.80, 25.0) + points(cell, 1.80, 100.0)
+        data = flow.cell_data("hd", cells["hd", short], CORNER, outcome.results["hd", short, "tt"])
+        truth[data.name] = {state.when: 1.8 * (state.currents["VPWR"] + state.currents["VPB"]) for state in data.states}
+
+    # written power is the shipped one times the factor, so the error is the factor less one
+    factors = {"sky130_fd_sc_hd__inv_1": 1.8, "sky130_fd_sc_hd__buf_1": 1.5005}
+
+    def shipped(kit_name, corner_name, names):
+        scale = factors if corner_name == CORNER.name else {}
+        return {name: {when: value / scale.get(name, 1.0) for when, value in truth[name].items()} for name in names}
+
+    monkeypatch.setattr(flow.kit, "shipped_leakage", shipped)
+    flow.compare_with_kit(plan, cells, outcome)
+    flow.write_libraries(plan, cells, outcome, PROVENANCE)
+    emptied = flow.library_path(plan, "hd", CORNER).read_text().splitlines()
+    assert ("/* leakage left out: inv_1 80.0%, buf_1 50.05% (median error against the kit at tt_025C_1v80), so "
+            "report_power on this library counts only the cells whose leakage is written */") in emptied
+    kept = flow.library_path(plan, "hd", hundred).read_text()
+    assert "leakage left out" not in kept
+    assert "/* kit comparison: the kit comparison of leakage leaves out, at the proof corners of process tt, " in kept
+
+
+# the cell figure and the bound, through KitComparison.add
+
+# a power of two near 1 pW keeps written 1.5 times shipped exactly 50% off in binary
+SHIPPED_POWER = 2.0 ** -40
+THREE_STATES = ("!A&!B", "!A&B", "A&!B")
+
+
+def added(errors, others=()):
+    """A comparison with nand2_1 at one relative error per state and each cell of others at 10%."""
+    item = checks.KitComparison("hd", "tt_025C_1v80")
+    shipped = {when: SHIPPED_POWER for when in THREE_STATES}
+    item.add("nand2_1", {when: SHIPPED_POWER * (1 + error) for when, error in zip(THREE_STATES, errors)}, shipped)
+    for cell in others:
+        item.add(cell, {when: SHIPPED_POWER * 1.1 for when in THREE_STATES}, shipped)
+    return item
+
+
+@pytest.mark.parametrize("errors, figure, left_out", [
+    ((0.1, 0.2, 1.5), 0.2, []), ((1.5, 0.1, 0.2), 0.2, []), ((0.2, 1.5, 0.1), 0.2, []),
+    ((0.0, 0.6, 0.7), 0.6, ["nand2_1"]), ((0.7, 0.0, 0.6), 0.6, ["nand2_1"]),
+], ids=["low-worst-last", "low-worst-first", "low-worst-middle", "high-worst-last", "high-worst-first"])
+def test_cell_figure_is_the_median_over_states(errors, figure, left_out):
+    """Catches the median over states in KitComparison.add replaced by the maximum or the mean."""
+    item = added(errors)
+    # the mean lies on the other side of the bound from the median, and the worst state is not the median
+    mean = sum(errors) / len(errors)
+    assert (mean > checks.KIT_BOUND) != (figure > checks.KIT_BOUND) and max(errors) != figure
+    assert item.medians["nand2_1"] == pytest.approx(figure, rel=1e-12, abs=0)
+    assert item.left_out == left_out
+
+
+@pytest.mark.parametrize("error, left_out", [(0.5, False), (0.5 + 2.0 ** -20, True)], ids=["at-bound", "just-past"])
+def test_cell_at_exactly_the_bound_is_kept_and_one_just_past_is_left_out(error, left_out):
+    """Catches the 50% bound taken inclusive (>= in place of >) in KitComparison or the gate."""
+    item = added((error,) * 3, others=("inv_1",))
+    assert item.errors["nand2_1"] == {when: error for when in THREE_STATES}
+    assert item.medians["nand2_1"] == error
+    assert item.left_out == (["nand2_1"] if left_out else [])
+    failures = gate([item], "", "ogleak")
+    if left_out:
+        assert len(failures) == 1 and "nand2_1" in failures[0] and "no pending row" in failures[0]
+    else:
+        assert failures == []
+
+
+def test_garbled_state_power_fails_the_comparison():
+    """Catches a written power that is not a number being compared all the same."""
+    item = checks.KitComparison("hd", "tt_025C_1v80")
+    shipped = {when: SHIPPED_POWER for when in THREE_STATES}
+    with pytest.raises(checks.CheckError, match="written value of !A&B is '1e-12'"):
+        item.add("nand2_1", {"!A&!B": SHIPPED_POWER, "!A&B": "1e-12", "A&!B": SHIPPED_POWER}, shipped)
+    assert "nand2_1" not in item.medians

@@ -236,3 +236,21 @@ def test_group_must_hold_a_positive_power():
         drawn = StateData("A", {"VPWR": vpwr, "VPB": 0.0, "VGND": -vpwr, "VNB": 0.0, "A": 0.0})
         with pytest.raises(liberty.LibertyError, match="not a positive power"):
             liberty.leakage_groups(drawn, 1.8, "1nW")
+
+
+# signed zero
+
+@pytest.mark.parametrize("value, text", [(-0.0, "0"), (0.0, "0"), (-1e-300, "-1e-300"), (5e-324, "4.9406565e-324")])
+def test_zero_is_written_without_a_sign(value, text):
+    assert liberty.number(value) == text
+
+
+def test_gate_leakage_of_a_zero_current_reads_0(tmp_path):
+    inv = made_up_cell("case_inv", ["A"], ["Y"], {"Y": "(!A)"})
+    inv.states[0].currents["A"] = -0.0
+    text = write(tmp_path, cells=[inv]).read_text()
+    # !A is state 0, so its input current is the low value of both states' gate_leakage
+    assert re.findall(r"input_low_value : (\S+);", text) == ["0", "0"]
+    assert not re.search(r"[:,\"]\s*-0(?![.\de])", text)
+    written = checks.read_library(tmp_path / "case.lib")["case_inv"]
+    assert written.states[0].gate["A"] == {"low": 0.0, "high": pytest.approx(8e-17)}

@@ -47,3 +47,29 @@ def test_report_names_the_run_the_verdicts_and_the_shipped_files(tmp_path):
     assert "| tt_025C_1v80 | 60.0%* | 70.0%* |" in text
     assert (tmp_path / "kit.png").stat().st_size > 1000
     assert (tmp_path / "kit.json").is_file()
+
+
+def test_report_lists_the_processes_without_a_proof_corner(tmp_path):
+    items = [comparison("tt_025C_1v80", {"inv_1": 0.7, "buf_1": 0.2}, "hdll")]
+    path = report.kit_leakage(items, [], DETAILS, tmp_path / "kit.md", no_proof=[("hdll", "ss")])
+    text = path.read_text()
+    assert "## Processes without a proof corner" in text and "| hdll | ss |" in text
+    assert "| hdll | tt_025C_1v80 | 2 | 45.0% | 1 | 1 | pass |" in text
+    assert '"process": "ss"' in (tmp_path / "kit.json").read_text()
+
+    # a run whose processes all have a proof corner gets no such section
+    assert "without a proof corner" not in report.kit_leakage(items, [], DETAILS, tmp_path / "all.md").read_text()
+
+
+def test_report_of_a_run_that_compared_nothing(tmp_path):
+    stale = tmp_path / "kit.png"
+    stale.write_bytes(b"an older histogram")
+    failure = checks.KitFailure("hdll", None, "the shipped Liberty files of hdll hold no leakage value at any corner, "
+                                              "so nothing was compared")
+    unproved = [("hdll", "ff"), ("hdll", "ss"), ("hdll", "tt")]
+    text = report.kit_leakage([], [failure], DETAILS, tmp_path / "kit.md", stale, no_proof=unproved).read_text()
+    assert "No proof corner was compared" in text and "| proof corner |" not in text
+    assert "| hdll | ff |" in text and "| hdll | tt |" in text
+    assert "## Histogram" not in text
+    assert f"- {failure.text}" in text
+    assert not stale.exists()

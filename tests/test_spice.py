@@ -19,9 +19,13 @@ def canned_log(session):
     lines = []
 
     def block(kind, vdd, temp, state):
+        values = [f"vvpwr#branch = {-3e-12 - state * 1e-12:.11e}", f"vvgnd#branch = {3e-12 + state * 1e-12:.11e}",
+                  "vvpb#branch = 0.0", "vvnb#branch = 0.0", "va#branch = 0.0"]
         lines.append(f"ogleak {kind} {vdd:g} {temp:g} {state}")
-        lines.extend([f"vvpwr#branch = {-3e-12 - state * 1e-12:.11e}", f"vvgnd#branch = {3e-12 + state * 1e-12:.11e}",
-                      "vvpb#branch = 0.0", "vvnb#branch = 0.0", "va#branch = 0.0"])
+        lines.extend(values)
+        # every point lies above the floor, so each is finished
+        lines.append(f"ogleak finish {vdd:g} {temp:g} {state}")
+        lines.extend(values)
 
     for vdd, temp, state in session.points:
         block("point", vdd, temp, state)
@@ -145,8 +149,8 @@ def test_failed_settling_is_not_cached(tmp_path, netlist, monkeypatch):
     this = session(netlist)
     log = canned_log(this)
     settle_at = log.index("ogleak settle")
-    moved = log[:settle_at] + log[settle_at:].replace("vvpwr#branch = -3", "vvpwr#branch = -4", 1).replace(
-        "vvgnd#branch = 3", "vvgnd#branch = 4", 1)
+    moved = log[:settle_at] + log[settle_at:].replace("vvpwr#branch = -3", "vvpwr#branch = -4", 2).replace(
+        "vvgnd#branch = 3", "vvgnd#branch = 4", 2)
     monkeypatch.setattr(spice, "run_ngspice", lambda deck, folder: moved)
     cache = spice.Cache(tmp_path / "cache")
     with pytest.raises(measure.MeasureError, match=r"test_inv tt deck .*deck\.sp: .*moves"):

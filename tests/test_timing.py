@@ -521,35 +521,76 @@ def test_commands_print_stop_and_step_to_twelve_digits():
     transient = timing.Transient(CASE, 1.8, 25, 100e-12, 5e-15, 5.74552123456789e-10, 1.23456789012345e-13)
     lines = timing.commands(transient, thresholds(0.75), {"A": "va"}, ("A",), "Y")
     assert line(lines, "tran ") == "tran 1.23456789012e-13 5.74552123457e-10 0 1.23456789012e-13"
-    assert line(lines, "meas tran charge") == "meas tran charge integ i(va) from=0 to=5.74552123457e-10"
+    # the charge ends with the input ramp, 0.75 times 100 ps over 0.6
+    assert line(lines, "meas tran charge") == "meas tran charge integ i(va) from=0 to=1.25e-10"
 
 
 # parse_edge
 
-SENT = timing.commands(timing.Transient(CASE, 1.8, 25, 100e-12, 5e-15, 1e-9, 1e-12),
+STOP, STEP = 1e-9, 1e-12
+SENT = timing.commands(timing.Transient(CASE, 1.8, 25, 100e-12, 5e-15, STOP, STEP),
                        thresholds(0.75), {"A": "va"}, ("A",), "Y")
 ECHO = [f"ngspice {number} -> {command}" for number, command in enumerate(SENT, 12)]
-VALUES_PRINTED = ["delay = 1.2e-11", "transition = 3e-11", "charge = -2e-15"]
+VALUES_PRINTED = ["delay = 1.2e-11", "transition = 3e-11", "charge = -2e-15", "reached = 1e-09"]
+
+# what ngspice 45 prints in pipe mode when SIGINT reaches it during tran
+INTERRUPTED = ["Interrupted once . . .", "doAnalyses: pause requested", "tran simulation interrupted"]
 
 
 def test_parse_edge_good_block():
-    values = measure.parse_edge(ECHO + VALUES_PRINTED, SENT)
-    assert values == {"delay": 1.2e-11, "transition": 3e-11, "charge": -2e-15}
+    values = measure.parse_edge(ECHO + VALUES_PRINTED, SENT, (STOP, STEP))
+    assert values == {"delay": 1.2e-11, "transition": 3e-11, "charge": -2e-15, "reached": 1e-9}
 
 
 @pytest.mark.parametrize("lines, message", [
-    (ECHO + ["delay = 1.2e-11", "charge = -2e-15"], "no transition line"),
-    (ECHO + ["delay = 1.2x-11", "transition = 3e-11", "charge = -2e-15"], "garbled value"),
+    (ECHO + ["delay = 1.2e-11", "charge = -2e-15", "reached = 1e-09"], "no transition line"),
+    (ECHO + ["delay = 1.2e-11", "transition = 3e-11", "charge = -2e-15"], "no reached line"),
+    (ECHO + ["delay = 1.2x-11", "transition = 3e-11", "charge = -2e-15", "reached = 1e-09"], "garbled value"),
+    (ECHO + VALUES_PRINTED[:3] + ["reached = 1e-0x9"], "garbled value"),
     (ECHO + ["Error: measure  delay  when(WHEN) : out of interval"] + VALUES_PRINTED, "out of interval"),
     (ECHO + [" meas tran delay trig v(A) val=0.9 rise=1 failed!"] + VALUES_PRINTED, "failed!"),
     (ECHO + ["Warning from checkvalid: vector delay is not available"] + VALUES_PRINTED, "not available"),
     (ECHO + VALUES_PRINTED + ["delay = 1.2e-11"], "delay is printed twice"),
+    (ECHO + VALUES_PRINTED + ["reached = 1e-09"], "reached is printed twice"),
     (ECHO + ["ngspice 30 -> meas tran delay Error: no such vector"] + VALUES_PRINTED, "no such vector"),
-    (ECHO + ["delay = nan", "transition = 3e-11", "charge = -2e-15"], "delay is nan"),
-], ids=["missing", "garbled", "out-of-interval", "failed", "not-available", "twice", "unsent-prompt", "nan"])
+    (ECHO + ["delay = nan", "transition = 3e-11", "charge = -2e-15", "reached = 1e-09"], "delay is nan"),
+    (ECHO + VALUES_PRINTED[:3] + ["reached = nan"], "reached is nan"),
+], ids=["missing", "no-reached", "garbled", "garbled-reached", "out-of-interval", "failed", "not-available", "twice",
+        "reached-twice", "unsent-prompt", "nan", "reached-nan"])
 def test_parse_edge_failures(lines, message):
     with pytest.raises(measure.MeasureError, match=re.escape(message)):
-        measure.parse_edge(lines, SENT)
+        measure.parse_edge(lines, SENT, (STOP, STEP))
+
+
+def test_parse_edge_fails_without_a_window():
+    with pytest.raises(measure.MeasureError, match="stop time is not known"):
+        measure.parse_edge(ECHO + VALUES_PRINTED, SENT)
+
+
+@pytest.mark.parametrize("line", INTERRUPTED)
+def test_each_interruption_line_fails_the_block(line):
+    # reached is left at the stop time so that the line alone must fail the block
+    with pytest.raises(measure.MeasureError, match=re.escape(line)):
+        measure.parse_edge(ECHO + [line] + VALUES_PRINTED, SENT, (STOP, STEP))
+
+
+def test_interrupted_block_as_ngspice_prints_it_fails():
+    # integ then ends at the last point reached without an error of its own
+    printed = ["delay = 1.2e-11", "transition = 3e-11", "charge = -1.1e-15", "reached = 2.947280e-10"]
+    with pytest.raises(measure.MeasureError, match="Interrupted once"):
+        measure.parse_edge(ECHO + INTERRUPTED + printed, SENT, (STOP, STEP))
+
+
+@pytest.mark.parametrize("reached, passes", [(STOP, True), (STOP - STEP, True), (STOP - 1.001 * STEP, False),
+                                             (STOP - 50 * STEP, False)],
+                         ids=["at-stop", "one-step-short", "just-past-one-step", "far-short"])
+def test_transient_may_end_at_most_one_step_before_its_stop(reached, passes):
+    lines = ECHO + VALUES_PRINTED[:3] + [f"reached = {reached!r}"]
+    if passes:
+        assert measure.parse_edge(lines, SENT, (STOP, STEP))["reached"] == reached
+    else:
+        with pytest.raises(measure.MeasureError, match="before its stop time"):
+            measure.parse_edge(lines, SENT, (STOP, STEP))
 
 
 def too_small(time):
@@ -576,3 +617,88 @@ def test_abort_without_a_last_step_fails():
 def test_step_too_small_fails_without_a_window():
     with pytest.raises(measure.MeasureError, match="Timestep too small"):
         measure.parse_edge(ECHO + too_small(1e-9) + VALUES_PRINTED, SENT)
+
+
+# pin capacitance against the kit
+
+def test_kit_capacitance_errors_per_pin_and_edge():
+    written = {"c": {"A": {"rise": 2.081e-15, "fall": 2.052e-15}, "B": {"rise": 1e-15, "fall": 3e-15}}}
+    shipped = {"c": {"A": {"rise": 2.390e-15, "fall": 2.214e-15}, "B": {"rise": 2e-15, "fall": 2e-15}}}
+    rows = timing.kit_capacitance(written, shipped)
+    errors = {(pin, edge): error for _, pin, edge, _, _, error in rows}
+    assert errors == pytest.approx({("A", "rise"): 0.129289, ("A", "fall"): 0.073171,
+                                    ("B", "rise"): 0.5, ("B", "fall"): 0.5}, rel=1e-4)
+
+
+@pytest.mark.parametrize("written, shipped, message", [
+    ({"c": {"A": {"rise": 1e-15}}}, {"c": {"A": {"rise": 1e-15, "fall": 1e-15}}}, "fall capacitance None"),
+    ({"c": {"A": {"rise": 1e-15, "fall": 1e-15}}}, {"c": {"A": {"rise": 1e-15, "fall": 0.0}}}, "fall capacitance"),
+    ({"c": {"A": {"rise": 1e-15, "fall": 1e-15}}}, {"c": {"B": {"rise": 1e-15, "fall": 1e-15}}}, "input pins"),
+    ({"c": {"A": {"rise": 1e-15, "fall": 1e-15}}}, {}, "ships no c"),
+    ({}, {}, "no pin capacitance"),
+])
+def test_kit_capacitance_refuses_what_it_cannot_compare(written, shipped, message):
+    with pytest.raises(timing.TimingError, match=message):
+        timing.kit_capacitance(written, shipped)
+
+
+# pin capacitance over side states, slew and load
+
+def side_charges(heavier):
+    """A run whose S charge is larger for rise at side state A0=heavier and for fall at the other one."""
+    def run(transient):
+        case = transient.case
+        heavy_side = dict(case.side)["A0"] == heavier
+        if case.edge == "rise":
+            return Measured(30e-12, 40e-12, -(2.0e-15 if heavy_side else 1.5e-15))
+        return Measured(30e-12, 40e-12, 1.0e-15 if heavy_side else 1.2e-15)
+    return run
+
+
+@pytest.mark.parametrize("heavier", [0, 1])
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_capacitance_is_the_largest_over_side_states(heavier, order):
+    """Catches the pin capacitance kept from the first side state of an edge in place of the largest."""
+    select = [case for case in timing.cases(kit_cell("mux2i_1")) if case.pin == "S"]
+    assert sorted(case.side for case in select if case.edge == "rise") == [
+        (("A0", 0), ("A1", 1)), (("A0", 1), ("A1", 0))]
+    if order == "reversed":
+        select.reverse()
+    runner = timing.Runner(side_charges(heavier), thresholds(1.0))
+    found = timing.capacitance(runner, select, 1.8, 25, timing.LIGHTEST_LOAD)
+    assert found == {"S": {"rise": exactly(2.0e-15 / 1.8), "fall": exactly(1.2e-15 / 1.8)}}
+
+
+def load_charge(slew, load):
+    return 2e-15 + 0.01 * load + 1e-6 * slew
+
+
+def test_capacitance_is_measured_at_its_slew_and_the_lightest_load(nand2):
+    """Catches the pin capacitance measured at a probe load (60 fF) or at any load but the grid's lightest."""
+    calls = []
+    nand = nand_run()
+
+    def run(transient):
+        calls.append(transient)
+        measured = nand(transient)
+        charge = load_charge(transient.slew, transient.load)
+        return Measured(measured.delay, measured.transition, -charge if transient.case.edge == "rise" else charge)
+
+    result = timing.characterise(nand2, [(1.8, 25)], run, thresholds(0.75), pins_only=[(1.6, 100)])
+    assert result.failures == []
+    lightest = result.grid.loads[0]
+    assert lightest == timing.LIGHTEST_LOAD and timing.CAPACITANCE_SLEW not in result.grid.slews
+    # the pin-only corner runs the capacitance transients alone
+    assert {(transient.slew, transient.load) for transient in calls if transient.vdd == 1.6} == {
+        (timing.CAPACITANCE_SLEW, lightest)}
+    for corner in result.corners:
+        value = load_charge(timing.CAPACITANCE_SLEW, lightest) / corner.vdd
+        assert corner.capacitance == {pin: {"rise": exactly(value), "fall": exactly(value)} for pin in ("A", "B")}
+
+
+@pytest.mark.parametrize("charge", [1e-15, 0.0, float("nan")], ids=["wrong-sign", "zero", "nan"])
+def test_capacitance_of_a_charge_that_is_not_positive_fails(charge):
+    """Catches a pin charge of the wrong sign, zero or nan being written as a capacitance."""
+    runner = timing.Runner(lambda transient: Measured(30e-12, 40e-12, charge), thresholds(1.0))
+    with pytest.raises(ArcFailure, match="is not positive"):
+        timing.capacitance(runner, [CASE], 1.8, 25, timing.LIGHTEST_LOAD)

@@ -15,6 +15,8 @@ SHORT = "inv_1"
 DERATE = {"hd": 1.0, "hdll": 0.75}
 SLEW_INDEX = LOAD_INDEX = 3
 SUPPLY = 1.8
+# pin charge against the second decks, relative; the decks agree with the session to about 1e-5
+CHARGE_BOUND = 1e-3
 
 
 def near(value):
@@ -104,20 +106,63 @@ def test_hdll_inv_1_transition_is_derated(tmp_path):
         assert table.delay[SLEW_INDEX][LOAD_INDEX] == near(got[f"{edge}_delay"])
 
 
-def test_hd_inv_1_pin_capacitance_against_a_second_deck(tmp_path):
-    """hd inv_1 pin A rise capacitance against the charge that a hand-written deck sends into the pin over a
-    100 ps rising ramp at the lightest load, over 1.8 V; 2% catches a factor of 2 and a wrong sign."""
+def pin_charges(folder, deck, netlist_path, short, load, **sides):
+    """Charge into the pin over 1.8 V per input edge, from one run of a pin charge deck for each edge at
+    CAPACITANCE_SLEW and the given load."""
+    found = {}
+    for edge, start, end in (("rise", 0.0, SUPPLY), ("fall", SUPPLY, 0.0)):
+        got = run_deck(deck, folder / edge, "hd", netlist_path, short=short, slew=timing.CAPACITANCE_SLEW,
+                       load=load, start=start, end=end, **sides)
+        for name in ("charge", "out_start", "out_end"):
+            assert name in got, f"the {edge} run printed no {name}"
+        # the edge moves the output from one rail to the other
+        for name in ("out_start", "out_end"):
+            assert min(abs(got[name]), abs(got[name] - SUPPLY)) < 0.01 * SUPPLY, f"{edge} {name} is {got[name]} V"
+        assert abs(got["out_end"] - got["out_start"]) > 0.98 * SUPPLY
+        found[edge] = (got["charge"] if edge == "rise" else -got["charge"]) / SUPPLY
+    return found
+
+
+def same_charge(value):
+    """Within CHARGE_BOUND of the deck's figure; abs=0, since pytest.approx would otherwise allow 1e-12 F."""
+    return pytest.approx(value, rel=CHARGE_BOUND, abs=0)
+
+
+def test_hd_inv_1_pin_capacitance_per_edge_against_a_second_deck(tmp_path):
+    """Catches a swapped edge, a window past the input ramp, or a load other than the lightest in inv_1 pin A."""
     assert timing.CAPACITANCE_SLEW == 100e-12
     netlist_path, cell_timing = session_timing("hd")
-    got = run_deck("inv_pin_charge.sp", tmp_path / "charge", "hd", netlist_path, slew=100e-12,
-                   load=cell_timing.grid.loads[0])
-    assert "pin_charge" in got and "out_end" in got
-    # the window ends with the output settled low, so it holds the whole charge
-    assert abs(got["out_end"]) < 0.01 * SUPPLY
-    assert got["pin_charge"] > 0
-    # abs=0, since pytest.approx would otherwise allow 1e-12 F, five hundred times the figure
-    written = cell_timing.corners[0].capacitance["A"]["rise"]
-    assert written == pytest.approx(got["pin_charge"] / SUPPLY, rel=0.02, abs=0)
+    light = pin_charges(tmp_path / "light", "inv_pin_edges.sp", netlist_path, SHORT, cell_timing.grid.loads[0])
+    heavy = pin_charges(tmp_path / "heavy", "inv_pin_edges.sp", netlist_path, SHORT, timing.PROBE_LOADS[1])
+    written = cell_timing.corners[0].capacitance["A"]
+    assert all(value > 0 for value in light.values())
+    assert written["rise"] == same_charge(light["rise"])
+    assert written["fall"] == same_charge(light["fall"])
+
+    # the edges differ by more than twice the bound, so a swapped edge misses
+    assert abs(light["rise"] - light["fall"]) > 2 * CHARGE_BOUND * max(light.values())
+    assert written["rise"] != same_charge(light["fall"])
+    assert written["fall"] != same_charge(light["rise"])
+
+    # the same deck at 60 fF misses as well
+    for edge in ("rise", "fall"):
+        assert written[edge] != same_charge(heavy[edge])
+
+
+def test_hd_mux2i_1_select_capacitance_is_the_largest_side_state(tmp_path):
+    """Catches mux2i_1 pin S capacitance taken from a side state other than the largest, per edge."""
+    netlist_path, cell_timing = session_timing("hd", "mux2i_1")
+    found = {}
+    for a0, a1 in ((0, 1), (1, 0)):
+        found[a0, a1] = pin_charges(tmp_path / f"a0{a0}_a1{a1}", "mux_select_edges.sp", netlist_path, "mux2i_1",
+                                    cell_timing.grid.loads[0], side_a0=a0 * SUPPLY, side_a1=a1 * SUPPLY)
+    written = cell_timing.corners[0].capacitance["S"]
+    for edge in ("rise", "fall"):
+        low, high = sorted(charges[edge] for charges in found.values())
+        assert low > 0
+        assert high - low > 2 * CHARGE_BOUND * high, f"S {edge} side states differ by less than twice the bound"
+        assert written[edge] == same_charge(high)
+        assert written[edge] != same_charge(low)
 
 
 def test_hd_buf_1_transition_under_the_slowest_input(tmp_path):

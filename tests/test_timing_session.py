@@ -1,4 +1,8 @@
+import multiprocessing
+import os
 import shutil
+import signal
+import threading
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -129,3 +133,111 @@ def test_summary_of_a_run_from_the_cache_runs_no_transients(tmp_path):
     assert figures["transients run"] == "0"
     assert figures["transient time"] == "0 s, none per transient"
     assert figures["transients of sessions from the cache"] == "2796"
+
+
+def reference_timing(capacitance):
+    return timing.CellTiming(timing.Grid([8e-12], [4e-16]), [timing.CornerTiming(1.8, 25.0, capacitance=capacitance)],
+                             [], 2, 0, [0.5, "worst"], 1.0)
+
+
+def test_summary_gives_the_median_capacitance_error_against_the_kit(tmp_path):
+    # the kit ships inv_1 A at 2.390 fF rise and 2.214 fF fall: errors of 10% and 5%, median 7.5%
+    outcome = flow.Outcome(sessions=1)
+    outcome.timing["hd", "inv_1", "tt"] = reference_timing({"A": {"rise": 2.151e-15, "fall": 2.1033e-15}})
+    text = cli.summary(outcome, flow.Plan(build=tmp_path, kits=("hd",)), tmp_path / "summary.md",
+                       {"run": "summary test", "command": "pytest"}) or (tmp_path / "summary.md").read_text()
+    assert "| hd | 2 (rise and fall of 1 cells) | 7.5% | inv_1 A rise 2.151 fF against 2.390 fF (10.0%) |" in text
+    assert not outcome.failures
+
+
+def test_summary_counts_a_failed_capacitance_comparison(tmp_path):
+    outcome = flow.Outcome(sessions=1)
+    outcome.timing["hd", "inv_1", "tt"] = reference_timing({"A": {"rise": 2.1e-15}})
+    figures = summary_figures(outcome, tmp_path)
+    assert figures["failures"] == "1"
+    assert "pin capacitance against the kit hd tt_025C_1v80" in outcome.failures[0]
+
+
+# interrupted transients
+
+RC_STEP = 1e-12
+
+
+def rc_block(stop):
+    """An edge block as edge.sp sends it, on the RC deck of tests/cases/spice."""
+    return [f"tran {RC_STEP:g} {stop:g} 0 {RC_STEP:g}",
+            "meas tran delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1",
+            "meas tran transition trig v(out) val=0.36 rise=1 targ v(out) val=1.44 rise=1",
+            "meas tran charge integ i(vin) from=0 to=100p",
+            "let reached = time[length(time) - 1]",
+            "print delay transition charge reached",
+            "destroy all"]
+
+
+def rc_pipe(folder):
+    pipe = spice.Pipe(folder)
+    shutil.copyfile(CASES / "rc_edge.sp", Path(folder) / "rc_edge.sp")
+    pipe.send(["source rc_edge.sp"])
+    return pipe
+
+
+def test_sigint_to_ngspice_fails_the_transient(tmp_path):
+    pipe = rc_pipe(tmp_path / "run")
+    try:
+        block = rc_block(10e-9)
+        values = measure.parse_edge(pipe.send(block), block, (10e-9, RC_STEP))
+        assert values["reached"] == pytest.approx(10e-9) and values["charge"] < 0
+
+        # about 10 s of transient when nothing stops it
+        block = rc_block(1.5e-6)
+        timer = threading.Timer(1.0, os.kill, (pipe.process.pid, signal.SIGINT))
+        started = time.monotonic()
+        timer.start()
+        lines = pipe.send(block)
+        timer.join()
+    finally:
+        pipe.close()
+    assert time.monotonic() - started < 8, "the transient ran to its end, so SIGINT did not reach ngspice"
+    with pytest.raises(measure.MeasureError, match="Interrupted once"):
+        measure.parse_edge(lines, block, (1.5e-6, RC_STEP))
+
+    # without its interruption lines the block still fails on the last point that it reached
+    quiet = [line for line in lines if not measure.EDGE_FAILURE.search(line)]
+    assert any(line.startswith("charge = ") for line in quiet)
+    with pytest.raises(measure.MeasureError, match="before its stop time"):
+        measure.parse_edge(quiet, block, (1.5e-6, RC_STEP))
+
+
+def shielded_transient(folder, pids, results):
+    try:
+        flow._start_worker(SimpleNamespace(get=lambda: str(folder)), shield=True)
+        pipe = rc_pipe(flow._worker_folder)
+        try:
+            pids.put(pipe.process.pid)
+            results.put(pipe.send(rc_block(0.4e-6)))
+        finally:
+            pipe.close()
+    except Exception as error:
+        pids.put(None)
+        results.put(f"{type(error).__name__}: {error}")
+
+
+def test_sigint_leaves_the_transient_of_a_shielded_worker_whole(tmp_path):
+    context = multiprocessing.get_context("fork")
+    pids, results = context.Queue(), context.Queue()
+    worker = context.Process(target=shielded_transient, args=(tmp_path / "run", pids, results))
+    worker.start()
+    try:
+        pid = pids.get(timeout=60)
+        assert pid is not None, results.get(timeout=5)
+        time.sleep(0.5)
+        assert results.empty(), "the transient ended before SIGINT was sent"
+        os.kill(pid, signal.SIGINT)
+        lines = results.get(timeout=60)
+    finally:
+        worker.join(10)
+        if worker.is_alive():
+            worker.kill()
+    assert isinstance(lines, list), lines
+    values = measure.parse_edge(lines, rc_block(0.4e-6), (0.4e-6, RC_STEP))
+    assert values["reached"] == pytest.approx(0.4e-6)

@@ -22,7 +22,9 @@ On a fresh machine, from the repository root:
 | `make libs` | installs the Python packages into `.venv`, characterises every built cell of both kits at the six signed-off corners and at the kits' shipped corners that hold leakage (the proof corners) into `build/lib`, compares the leakage with the kits' shipped values, writes a run summary to `build/reports/characterise.md` and the kit comparison to `build/reports/kit-leakage.md`, and runs signoff on the full and the shipped configurations |
 | `make test` | prints `signoff/pending`, runs the unit tests, rebuilds the CI sample into `build/ci` (with its cells compared with the kit at every proof corner) and runs `signoff run` on the CI configurations |
 
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`. Both commands first run `make venv`, which creates `.venv` and
+installs ogleak and its Python packages into it; run it alone to get `.venv/bin/ogleak` without
+characterising anything.
 
 A corner of your own is written by
 
@@ -30,14 +32,25 @@ A corner of your own is written by
 
 which names the file and the library after the corner (`tt_110C_1v70`) and marks it extrapolated
 when it lies outside -40 C to 125 C. The supply must lie between 1.00 V and 2.00 V and the
-temperature between -55 C and 175 C (`doc/ogleak.rst`, section Command line).
+temperature between -55 C and 175 C. The command characterises every built cell of the kit at
+that corner, with the kit's proof corners of the same process for the kit comparison, so it runs
+one ngspice session per cell with transients; expect minutes, not seconds.
+
+| option | meaning | default |
+|---|---|---|
+| `--out FOLDER` | output folder; the library is written to `FOLDER/lib/KIT/` and the run folders to `FOLDER/runs/`, while the netlists stay in `build/netlist` and the session cache in `build/cache` | `build/user` |
+| `--workers N` | ngspice processes run at once, one thread each | the cores that the process may use |
+
+The reference manual (`doc/ogleak.rst`, section Command line) gives every command and option.
 
 ## Tools
 
 The project needs ngspice 45, Magic (for the junction areas of the kit layout), OpenSTA (`sta`),
 Yosys, Python 3.11, the sky130A kit and sky130_fd_sc_hdll under `$PDK_ROOT`, and `signoff`.
 
-`signoff` is the project's sign-off. It reads the written Liberty with OpenSTA and Yosys and
+`signoff` is the project's sign-off. It is not part of this repository and has no package: it
+comes installed with the machine, under `/opt/signoff` with `signoff` on the PATH, and `.ci/run`
+stops when it is missing. It reads the written Liberty with OpenSTA and Yosys and
 simulates the cells again. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and
 `SIGNOFF FAIL` stops CI.
