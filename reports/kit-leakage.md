@@ -1,16 +1,18 @@
 # Kit comparison of leakage
 
 The kits' shipped leakage values are the independent reference of release 1. Figures below
-come from the characterisation run `ogleak 0.1.0 run 2026-12-20T05:58:30Z`, started by
-`make libs` on an 8-core machine with five workers and an empty session cache (1933 s, 54
-model loads, 69,660 transients at 125 ms each). The figures of section Cause come from the study
-run `ogleak 0.1.0 study 2026-12-20T06:25:59Z` (`python -m ogleak.study`, three workers), which
-ran 102 sessions and took the other 288 from the cache of the study run before it on the same
-code, most of it beside the characterisation run. The CI sample comes from
-`ogleak 0.1.0 run 2026-12-20T05:58:24Z` (two workers). Every session ran
-at gmin 1e-16 and abstol 1e-16 with the device starts of the reference manual, section Leakage
-session. `make libs` was then run once more from the session cache, for the signoff runs given
-in section signoff.
+come from the characterisation run `ogleak 0.1.0 run 2026-12-20T10:48:38Z`, started by
+`make libs` on an 8-core machine with six workers and an empty session cache (2318 s, 67 model
+loads, 69,660 transients), in which every operating point above the floor was finished at the
+default `vntol` (reference manual, section Leakage session), and from its four signoff runs. The
+CI sample comes from `ogleak 0.1.0 run 2026-12-20T10:47:58Z` (two workers). Against the run
+before the finish, `ogleak 0.1.0 run 2026-12-20T05:58:30Z`, no cell changed sides of the 50%
+bound, and the medians that moved did so by at most 0.3 points. The figures of section Cause,
+and the columns of the CDL without junction areas and of the leakage corners, come from the study
+run `ogleak 0.1.0 study 2026-12-20T06:25:59Z` (`python -m ogleak.study`, three workers), which ran
+102 sessions and took the other 288 from the cache of the study run before it, on the code before
+the finish, and was not run again. Every session ran at gmin 1e-16 and abstol 1e-16 with the
+device starts of the reference manual, section Leakage session.
 
 A cell's figure at a proof corner is the median over its states of the relative error of the
 written `leakage_power` against the shipped value of the same `when`. A corner's figure is the
@@ -19,7 +21,7 @@ leakage and stands on `signoff/pending` with its medians.
 
 ## Release-1 figure
 
-The gate passed on both runs: every library written at a proof corner holds leakage only for
+The gate passed on both runs of 2026-12-20T10:48:38Z and 10:47:58Z: every library written at a proof corner holds leakage only for
 cells within 50%, read back from the file, and every cell and emptied corner that misses stands
 on `signoff/pending` within a point of the median measured. Beside the figure stand the CDL
 without junction areas and the PDK's leakage corners (`libs.tech/ngspice/corners/leak.spice` at
@@ -41,7 +43,7 @@ ss and ff, `corners/tt/leak.spice` at tt), from the study run. Neither is a writ
 | hd | ss_n40C_1v44 | 65.7% | 8 of 9 | 92.1% | 4 of 4 | 62.2% | 26.0% |
 | hd | ss_n40C_1v60 | 61.0% | 8 of 9 | 93.4% | 4 of 4 | 45.7% | 22.2% |
 | hd | ss_n40C_1v76 | 58.5% | 8 of 9 | 93.1% | 4 of 4 | 30.4% | 19.6% |
-| hd | tt_025C_1v80 | 75.3% | 9 of 9 | 73.1% | 4 of 4 | 68.5% | 47.9% |
+| hd | tt_025C_1v80 | 75.1% | 9 of 9 | 73.2% | 4 of 4 | 68.5% | 47.9% |
 | hd | tt_100C_1v80 | 69.4% | 7 of 9 | 50.2% | 2 of 4 | 83.7% | 32.1% |
 | hdll | ff_100C_1v95 | 95.9% | 9 of 9 | 96.2% | 4 of 4 | 96.3% | 40.7% |
 | hdll | tt_025C_1v80 | 79.6% | 9 of 9 | 76.6% | 4 of 4 | 69.4% | 66.0% |
@@ -69,17 +71,17 @@ hd:
 | ff_100C_1v95 | 32.6% | 78.1%* | 89.2%* | 77.4%* | 91.7%* | 88.5%* | 74.0%* | 64.4%* | 93.6%* |
 | ff_n40C_1v56 | 37.3% | 866.4%* | 57.9%* | 33.8% | 89.0%* | 89.6%* | 46.2% | 43.2% | 95.6%* |
 | ff_n40C_1v65 | 41.6% | 1644.6%* | 61.2%* | 39.0% | 88.9%* | 90.5%* | 43.7% | 41.4% | 95.7%* |
-| ff_n40C_1v76 | 46.0% | 3176.8%* | 64.3%* | 43.9% | 88.9%* | 90.7%* | 45.5% | 45.7% | 95.6%* |
+| ff_n40C_1v76 | 46.0% | 3176.8%* | 64.3%* | 43.9% | 88.9%* | 90.7%* | 45.5% | 45.7% | 95.5%* |
 | ff_n40C_1v95 | 52.4%* | 7899.1%* | 68.2%* | 51.1%* | 88.9%* | 89.0%* | 52.1%* | 52.2%* | 95.0%* |
 | ss_100C_1v40 | 99.6%* | 99.7%* | 99.4%* | 99.6%* | 98.9%* | 96.4%* | 99.6%* | 98.7%* | 99.2%* |
 | ss_100C_1v60 | 99.6%* | 99.8%* | 99.4%* | 99.7%* | 99.0%* | 96.5%* | 99.6%* | 98.7%* | 99.3%* |
-| ss_n40C_1v28 | 64.1%* | 32.9% | 75.0%* | 57.7%* | 92.9%* | 90.6%* | 68.8%* | 66.9%* | 95.1%* |
-| ss_n40C_1v35 | 62.1%* | 34.2% | 70.2%* | 46.9% | 94.3%* | 93.8%* | 65.1%* | 63.6%* | 97.1%* |
-| ss_n40C_1v40 | 60.1%* | 111.7%* | 67.4%* | 40.6% | 93.8%* | 90.8%* | 63.2%* | 61.3%* | 95.5%* |
-| ss_n40C_1v44 | 59.4%* | 197.8%* | 65.7%* | 36.7% | 93.6%* | 90.6%* | 61.9%* | 60.8%* | 95.5%* |
-| ss_n40C_1v60 | 56.2%* | 874.9%* | 61.0%* | 26.8% | 93.7%* | 93.2%* | 58.0%* | 57.1%* | 97.0%* |
+| ss_n40C_1v28 | 64.1%* | 32.9% | 75.0%* | 57.7%* | 92.9%* | 90.6%* | 68.8%* | 67.0%* | 95.1%* |
+| ss_n40C_1v35 | 61.9%* | 34.2% | 70.2%* | 46.9% | 94.3%* | 93.8%* | 65.1%* | 63.6%* | 97.1%* |
+| ss_n40C_1v40 | 60.2%* | 111.7%* | 67.4%* | 40.6% | 93.8%* | 90.8%* | 63.2%* | 61.3%* | 95.5%* |
+| ss_n40C_1v44 | 59.4%* | 197.8%* | 65.7%* | 36.7% | 93.6%* | 90.6%* | 62.0%* | 60.8%* | 95.5%* |
+| ss_n40C_1v60 | 56.2%* | 874.9%* | 61.0%* | 26.8% | 93.7%* | 93.2%* | 58.1%* | 57.1%* | 97.0%* |
 | ss_n40C_1v76 | 53.0%* | 2421.5%* | 58.5%* | 21.3% | 94.1%* | 92.1%* | 55.0%* | 53.7%* | 96.7%* |
-| tt_025C_1v80 | 113.3%* | 135.6%* | 65.9%* | 66.7%* | 71.3%* | 75.0%* | 80.5%* | 81.6%* | 75.3%* |
+| tt_025C_1v80 | 113.3%* | 135.6%* | 65.9%* | 66.7%* | 71.3%* | 75.1%* | 80.5%* | 81.6%* | 75.1%* |
 | tt_100C_1v80 | 82.4%* | 47.9% | 69.4%* | 91.1%* | 52.5%* | 43.9% | 92.7%* | 88.0%* | 59.0%* |
 
 hdll:
@@ -87,7 +89,7 @@ hdll:
 | proof corner | a21oi_2 | buf_1 | inv_1 | mux2i_1 | nand2_1 | nand3_1 | nor2_1 | nor3_1 | o21ai_1 |
 |---|---|---|---|---|---|---|---|---|---|
 | ff_100C_1v95 | 92.1%* | 96.9%* | 96.5%* | 96.0%* | 96.0%* | 92.6%* | 94.7%* | 90.2%* | 95.9%* |
-| tt_025C_1v80 | 110.5%* | 80.6%* | 65.0%* | 65.3%* | 74.1%* | 79.1%* | 79.6%* | 79.8%* | 81.1%* |
+| tt_025C_1v80 | 110.4%* | 80.6%* | 65.0%* | 65.3%* | 74.1%* | 79.0%* | 79.6%* | 79.8%* | 81.1%* |
 
 ## Histogram
 
@@ -115,6 +117,13 @@ Proof corners per kit and cell by the cell's median error. `make libs` draws the
 | hdll | nor3_1 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 |
 | hdll | o21ai_1 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 |
 
+## Processes without a proof corner
+
+The hdll kit ships no leakage for process ss, so ss has no proof corner there and no cell's
+leakage is compared with the kit. The run says so in its log and in the kit comparison report
+of `make libs`, and every hdll ss library carries it in a header comment. A kit whose shipped
+files hold no leakage value at all fails the run with "nothing was compared".
+
 ## Shipped files
 
 hd ships 18 Liberty files. `ff_n40C_1v95_ccsnoise` and `ss_n40C_1v60_ccsnoise` repeat
@@ -128,10 +137,10 @@ and more are written with two spaces after `value :`, which the reader takes as 
 
 ## signoff
 
-The second `make libs`, `ogleak 0.1.0 run 2026-12-20T06:33:19Z`, took all 67 sessions from the
-cache of the first and wrote the same 28 libraries (12 signed-off, 16 proof corners not signed
-off), with the kit gate passing again. Its four signoff runs ended SIGNOFF OPEN, every failure
-on a row of `signoff/pending`:
+`ogleak 0.1.0 run 2026-12-20T10:48:38Z` wrote 28 libraries (12 signed-off, 16 proof corners not
+signed off), with the kit gate passing. The four signoff runs that `make libs` made after it
+ended SIGNOFF OPEN, every failure on a row of `signoff/pending`, with the same counts as those of
+`ogleak 0.1.0 run 2026-12-20T06:33:19Z` before the finish:
 
 | configuration | corners | liberty | logic | arcs | reference (kit median of delays and slews) |
 |---|---|---|---|---|---|
@@ -142,7 +151,8 @@ on a row of `signoff/pending`:
 
 signoff compares the leakage states and pin capacitances of the proof libraries with its own
 ngspice runs, within a factor of 1.35, and every one passed. Left-out cells hold no leakage for
-it to compare. The first `make libs` stopped at `ogleak-hd` with SIGNOFF FAIL: signoff now
+it to compare. On the code before the finish, the first `make libs` of
+`ogleak 0.1.0 run 2026-12-20T05:58:30Z` stopped at `ogleak-hd` with SIGNOFF FAIL: signoff now
 judged o21ai_1 A1&A2&!B1 at tt_n40C_1v80 (8.571e-16 W, below the floor), which had no row, in
 place of !A1&A2&!B1, whose row then stood over nothing. The `tool:` row moved to the judged state
 with its own figures, and the figures of the other seven such rows were brought to this run.
@@ -155,7 +165,10 @@ points of its session. hdll a21oi_2, mux2i_1, nor3_1 and o21ai_1 at ss -40 C and
 A&B&!C at ff 1.76 V 100 C fell back too (design review K1). Every operating point now starts
 each device from its state's switch-level node levels, a floating node at half the supply, with
 `vntol` at 10 mV. No session of either run fell back, and the settling sample, solved again from
-floating nodes at three quarters of the supply, met its bound in every session.
+floating nodes at three quarters of the supply, met its bound in every session. In
+`ogleak 0.1.0 run 2026-12-20T10:48:38Z` every point above the floor was then finished at the
+default `vntol`, no finish fell back, and the settling sample met its bound held to the state's
+own current (reference manual, section Leakage session).
 
 ## Cause
 

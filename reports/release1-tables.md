@@ -134,10 +134,72 @@ transients are those of the whole session, every corner of the process included.
 | hd | inv_1 | slew 113 ps, load 2.96 fF | Y fall transition | 35.168 ps | 35.167 ps |
 | hdll | inv_1 | grid point (3, 3) | Y fall transition | 46.954 ps | 35.213 ps / 0.75 = 46.951 ps |
 | hdll | inv_1 | grid point (3, 3) | Y rise transition | 77.639 ps | 58.224 ps / 0.75 = 77.632 ps |
-| hd | inv_1 | slew 100 ps, load 0.4 fF | pin A rise capacitance | 2.0842 fF | 3.7513 fC / 1.8 V = 2.0841 fF |
 | hd | buf_1 | slew 1.6 ns, load 0.4 fF | X fall transition | 36.897 ps | 36.895 ps |
 | hd | buf_1 | slew 1.6 ns, load 0.4 fF | X rise transition | 41.596 ps | 41.578 ps |
 
 The hdll deck drives a ramp whose 20% to 80% time is 0.75 times the index slew. Before design
 review T8 was fixed, the hd buf_1 library of `ogleak 0.1.0 run 2026-12-20T00:17:10Z` wrote 44.08 ps
 for the X fall transition at that point.
+
+## Run after the repairs of the session and the pin capacitance
+
+Figures below come from the run `ogleak 0.1.0 run 2026-12-20T10:48:38Z`, started by `make libs`
+on the 8-core machine with six workers and an empty session cache, and from the four signoff runs
+that `make libs` made after it. Every operating point above the floor was finished at the default
+`vntol`, and each pin capacitance is the charge over the input ramp alone, per edge (reference
+manual, sections Leakage session and Timing tables). The CI sample run, the unit tests and a
+clean-clone `.ci/run` on two cores shared the machine with it for part of the time, so its times
+are not those of an idle machine.
+
+| figure | value |
+|---|---|
+| ngspice sessions | 67 leakage and timing sessions, each a model load |
+| transients | 69660 |
+| transient time | 11939 s, 171.4 ms per transient |
+| characterisation wall time | 2318 s on 6 workers |
+| libraries | 28 (12 signed-off, 16 proof corners) |
+| points that kept their 10 mV solution | none |
+| floor check | 42 states below 1e-15 A |
+
+| configuration | verdict | items | kit median of delays and slews at tt_025C_1v80 |
+|---|---|---|---|
+| `ogleak-hd` | SIGNOFF OPEN | liberty 186 of 192, logic 54 of 54, arcs 1333 of 1338 (pin capacitance 126 of 126) | 5.25% |
+| `ogleak-hdll` | SIGNOFF OPEN | liberty 186 of 192, logic 54 of 54, arcs 1346 of 1349 (pin capacitance 126 of 126) | 6.42% |
+| `shipped-hd` | SIGNOFF OPEN | liberty 496 of 512, logic 144 of 144, arcs 592 of 592 (pin capacitance 336 of 336) | 5.25% |
+| `shipped-hdll` | SIGNOFF OPEN | liberty 62 of 64, logic 18 of 18, arcs 218 of 218 (pin capacitance 42 of 42) | 6.42% |
+
+The arcs items that fail are the leakage states below the floor at tt_n40C_1v80 that stand on
+`signoff/pending` as `tool:` rows. signoff compares each pin capacitance with its own charge over
+swing within a factor of 1.35.
+
+### Pin capacitance against the kit
+
+The median relative error of the written `rise_capacitance` and `fall_capacitance` of every input
+pin against the kit's at tt_025C_1v80, from the run summary of `ogleak 0.1.0 run
+2026-12-20T10:48:38Z` (all nine cells) and of the CI sample `ogleak 0.1.0 run 2026-12-20T10:47:58Z`
+(inv_1, buf_1, nand2_1 and nand3_1):
+
+| kit | cells | pin capacitances | median error against the kit | largest |
+|---|---|---|---|---|
+| hd | all nine | 42 (rise and fall of 9 cells) | 16.9% | o21ai_1 A2 fall 1.658 fF against 2.301 fF (28.0%) |
+| hdll | all nine | 42 (rise and fall of 9 cells) | 14.6% | o21ai_1 A2 fall 1.727 fF against 2.293 fF (24.7%) |
+| hd | CI sample | 14 (rise and fall of 4 cells) | 15.4% | buf_1 A rise 1.652 fF against 2.191 fF (24.6%) |
+| hdll | CI sample | 14 (rise and fall of 4 cells) | 13.3% | buf_1 A fall 1.559 fF against 2.012 fF (22.5%) |
+
+hd inv_1 pin A at tt_025C_1v80, in the committed CI library, before and after the charge was
+taken over the input ramp alone, against the kit and the second deck of
+`tests/test_timing_second.py`, which integrates the current of a 0 V sense source in series with
+the pin over a window found from the ramp's own 10% and 90% crossings, one edge a run:
+
+| source | rise | fall |
+|---|---|---|
+| `lib/` of `ogleak 0.1.0 run 2026-12-20T05:58:24Z`, charge over the whole window | 2.0842061 fF | 2.0841917 fF |
+| `lib/` of `ogleak 0.1.0 run 2026-12-20T10:47:58Z`, charge over the input ramp | 2.0809111 fF | 2.0515789 fF |
+| second deck at the lightest load, 0.4 fF | 2.08093 fF | 2.05156 fF |
+| second deck at 60 fF | 1.79712 fF | 1.72654 fF |
+| kit | 2.390 fF | 2.214 fF |
+
+The second deck of hd mux2i_1 pin S gives 4.06020 fF rise and 3.76420 fF fall with A0 low and A1
+high, and 3.91366 fF and 3.74950 fF with A0 high and A1 low. The session writes the larger of
+each, 4.060788 fF and 3.764549 fF. At this corner the first side state is also the largest, so
+this deck cannot tell the largest from the first; the fake runner of `tests/test_timing.py` does.
