@@ -11,9 +11,11 @@ F11). The repairs of the first landing (P1 to P10) were reviewed by one more fre
 architecture, the manual and the code, with short ngspice runs in pipe mode (T1 to T7), and signoff
 found T8 on the full run that followed. The repairs after the timing tables and the proof
 corners (Q1 to Q8) changed the session deck and the settling rule, and one more fresh reviewer
-reviewed them with short ngspice runs (I1 to I9). A part that is not
-built yet carries its row on ``signoff/pending``, and that row states the rule the part must
-follow.
+reviewed them with short ngspice runs (I1 to I9). The three-state cell einvp_1 added a second
+instance to its session deck, a preset for enable transients and a disable delay taken from the
+driver's current, and one more fresh reviewer reviewed it with short ngspice runs (V1 to V6). A
+part that is not built yet carries its row on ``signoff/pending``, and that row states the rule the
+part must follow.
 
 First review and probes
 -----------------------
@@ -42,8 +44,11 @@ First review and probes
    * - R3
      - einvp_1 with TE low was cut with Z floating, while the direct run holds Z.
      - high
-     - Z is held at each rail and the holds are averaged.
-     - pending ``ogleak:three-state:leakage`` and the einvp_1 rows
+     - Z is held at each rail and the holds are averaged. The direct run is built this way; the
+       cut of release 2 is not built yet.
+     - ``tests/test_three_state_session.py::test_held_operating_points``,
+       ``tests/test_measure.py::test_held_points_carry_their_hold_and_the_current_of_z``; the cut
+       is pending with ``ogleak:contributors:all``
    * - R4
      - hdll slews would read 25% short without ``slew_derate_from_library`` 0.75.
      - high
@@ -76,8 +81,8 @@ First review and probes
    * - R8
      - A disable delay to a 50% crossing never ends into a capacitive load.
      - medium
-     - Measured with a 10 kOhm pull, and S5 changes the reference level.
-     - pending ``ogleak:three-state:disable``
+     - Superseded by R25. A failed measurement stays confined to its arc.
+     - see R25; ``tests/test_three_state_timing.py::test_missing_line_fails_that_arc_alone``
    * - R9
      - The cache key missed the included netlist.
      - medium
@@ -177,11 +182,22 @@ First review and probes
    * - R24
      - Proof libraries held leakage and functions only, so pins had no capacitance there.
      - medium
-     - Every proof library holds every input pin's capacitance, measured at that corner in the
-       session of its process. einvp_1 pin Z, measured with TE low, comes with einvp_1.
-     - ``tests/test_flow.py::test_proof_corners_join_the_session_of_their_process``; signoff's
-       liberty and arcs items on ``signoff/shipped-hd.toml`` and ``signoff/shipped-hdll.toml``;
-       pending ``ogleak-hd:liberty:sky130_fd_sc_hd__einvp_1/*/present`` for pin Z
+     - Every proof library holds every pin's capacitance, measured at that corner in the session
+       of its process, einvp_1 pin Z with TE low.
+     - ``tests/test_flow.py::test_proof_corners_join_the_session_of_their_process``,
+       ``tests/test_timing_liberty.py::test_three_state_output_capacitance_without_tables``,
+       ``tests/test_three_state_second.py`` (Z against a second deck); signoff's liberty and arcs
+       items on ``signoff/shipped-hd.toml`` and ``signoff/shipped-hdll.toml`` (report Release 1
+       three-state cell)
+   * - R25
+     - A 10 kOhm pull overpowers the einvp_1 driver, so a disable delay on Z measures the fixture.
+     - medium
+     - The disable delay runs from 50% of TE until the current that the cell drives into Z, held
+       at VDD/2, has fallen to 10% of its enabled value. It is written as a table over the slews
+       alone and checked against a separate run and against the kit at tt_025C_1v80.
+     - ``tests/test_three_state_timing.py::test_disable_delay_ends_at_a_tenth_of_the_enabled_current``,
+       ``tests/test_three_state_checks.py``, ``tests/test_three_state_second.py``; the disable
+       checks of every run (report Release 1 three-state cell)
 
 Second review
 -------------
@@ -220,9 +236,10 @@ Second review
        125 C with A high, VDD times I(Z) is 17.4 pW against 9.9 pW on VPWR without junction
        areas, and 62.6 pW against 21.6 pW of VPWR and VPB with them.
      - high
-     - einvp_1 is not built yet. Its held-high state must add VDD times I(Z) before the holds
-       are averaged.
-     - pending ``ogleak:three-state:leakage``
+     - The held-high state adds VDD times I(Z) before the holds are averaged.
+     - ``tests/test_liberty.py::test_group_power_adds_the_high_hold_output_alone``,
+       ``tests/test_three_state_session.py::test_held_operating_points``; the I(Z) table of the
+       report Release 1 three-state cell
    * - S4
      - The plan lists missed kit medians on the pending list, which the specification forbids
        for an accuracy gate.
@@ -237,9 +254,8 @@ Second review
        0.674 V for a driven high, 0.527 V for a driven low), beyond the 10% threshold before TE
        moves.
      - high
-     - einvp_1 is not built yet. The 10% movement is to be taken from the level at which Z
-       settles before TE switches.
-     - pending ``ogleak:three-state:disable``
+     - Superseded by R25: no pull is used, and the 10% is taken of the driver's current.
+     - see R25
 
 Review of the junction areas and the single leakage group
 ---------------------------------------------------------
@@ -296,9 +312,11 @@ corners.
      - The S3 rule and the read-back disagree for einvp_1 (reasoned from run figures: a group of
        97.7 pW by the rule, 66.4 pW expected by the read-back).
      - medium
-     - The three-state group is to be defined once and the read-back is to check that
-       definition. einvp_1 is not built yet.
-     - pending ``ogleak:three-state:leakage``
+     - The group is defined once (``liberty.group_power``), and the read-back computes the same
+       definition apart from the writer and checks it with the pg currents and I(Z) of each hold.
+     - ``tests/test_checks.py::test_held_cell_passes``,
+       ``test_held_power_just_past_five_percent_fails``,
+       ``test_output_current_just_past_five_percent_fails``; the read-back of every run
    * - F5
      - OpenSTA puts ``cell_leakage_power`` in place of a group of zero or less.
      - low
@@ -950,3 +968,81 @@ and reviewed Q1 by reading and through its tests.
      - Each of them is probed.
      - ``tests/test_flow.py::test_folder_that_cannot_be_written_stops_the_run_before_it_simulates``
 
+
+Review of the three-state cell
+------------------------------
+
+einvp_1 was built as R3, R24 and R25 give it. The session places the cell twice, a B source
+presets Z for the enable transients, the disable delay is taken from the driver's current, and the
+read-back, the separate disable run and the kit's disable tables check what is written. One fresh
+reviewer, given the architecture, the issue, the manual and the change, ran short ngspice decks of
+its own against the CI sample ``ogleak 0.1.0 run 2026-12-20T12:54:50Z`` and the signoff runs on its
+libraries, and read the rest. It did not run make, ``ogleak run`` or signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - signoff fails the hdll einvp_1 enable of Z falling at tt_025C_1v80, slew 46.8 ps, load
+       0.4 fF: 31.13 ps written against 28.96 ps. The preset leaves the node between the two NMOS
+       (sndA) at its DC level of 1.50 V, while signoff's bench pulls Z to the rail for 1.5 ns from
+       a start with Z floating and leaves it at 1.10 V; the two benches' starts give 31.13 ps and
+       28.98 ps. The wrong-rail check read Z at time 0, while the preset still held it.
+     - high
+     - The definition stays: a bus held at the other rail leaves every node at its DC level,
+       which is also the slowest start. The item stands on the pending list as a fault of signoff,
+       with a second simulation from a held bus in its place. Z is now read for the wrong-rail
+       check when the preset has let go.
+     - ``tests/test_enable_second.py``,
+       ``tests/test_three_state_timing.py::test_enable_that_starts_at_the_wrong_rail_fails_in_ngspice``;
+       pending row of ``ci-hdll``
+   * - V2
+     - The kit disable check takes the median over both edges. The 0 to Z edge alone misses the
+       kit by a median of 41.6% (hd) and 27.3% (hdll), against 21.8% and 14.9% for both: its delay
+       falls from 15.2 ps at 10 ps to -1.8 ps at 1.5 ns, where the kit's rises from 12.9 ps to
+       43.9 ps, because at TE = VDD/2 the NMOS stack already passes only 9.9% of its enabled
+       current. At ss 125 C 1.60 V the same definition gives -61.2 ps at 1.5 ns. No single current
+       share fits both edges.
+     - medium
+     - No change of the bound, which the architecture sets over the delays of both edges as
+       signoff's reference check does. Each edge's own median is printed and reported beside it,
+       and the manual states that the 0 to Z delay turns negative under slow ramps. The
+       definition is the architecture's (R25).
+     - ``tests/test_cli.py::test_summary_gives_the_disable_checks``; report Release 1 three-state
+       cell
+   * - V3
+     - The read-back judged held states by 5% or 1 pA, which at 25 C and -40 C judges nothing: a
+       group without VDD times I(Z), with the low hold's I(Z), or doubled all passed at 25 C.
+     - medium
+     - A held state's group, pg currents and gate leakage are the session's own numbers and are
+       now held to the printed digits, and I(Z) of each hold, taken by Kirchhoff's law from the
+       written currents, to the session's Kirchhoff bound plus the printed digits.
+     - ``tests/test_checks.py::test_writer_fault_of_a_held_group_fails_at_any_size``,
+       ``test_output_current_just_past_its_bound_fails``
+   * - V4
+     - The pending list did not match the run: no kit-leakage rows for einvp_1, stale corner
+       medians and einvp_1 ``present`` rows under which nothing failed.
+     - medium
+     - The list was written again from the runs of this change.
+     - the kit gate and signoff on every landing
+   * - V5
+     - The Z capacitance is taken over the 167 ps ramp alone and reads about 4% below the charge
+       once settled (hd tt 25 C, A low: 2.305 fF against 2.404 fF).
+     - low
+     - None. Every pin's charge is taken over its input ramp, as the repairs after the timing
+       tables decided (Q4), so that both edges and the load show in it; Z follows the same rule.
+     - ``tests/test_three_state_second.py``
+   * - V6
+     - Writing the libraries a second time, after a disable miss, reported every left-out cell
+       twice; and a kit table that could not be read dropped the separate run's miss of the same
+       cell (read, not run).
+     - low
+     - The second writing replaces what the first reported, and the separate run's miss is kept.
+     - ``tests/test_timing_liberty.py::test_libraries_written_again_report_each_left_out_cell_once``,
+       ``test_separate_run_miss_stands_when_the_kit_table_cannot_be_read``

@@ -22,26 +22,28 @@ Data flow
      - ``build/netlist/CELL.sp`` with junction areas
    * - simulate
      - ``ogleak.spice``, ``ogleak.measure``, ``ogleak.timing``
-     - netlists, corner list, ``ogleak/decks/leakage.sp``, ``ogleak/decks/edge.sp``
+     - netlists, corner list, ``ogleak/decks/leakage.sp`` and the transient templates
+       (``edge.sp``, ``enable.sp``, ``disable.sp``, ``hold.sp``)
      - per-state source currents, NLDM tables and pin capacitances in ``build/cache``
    * - write
      - ``ogleak.liberty``
      - currents, header, area, function
      - ``build/lib/KIT/LIBRARY.lib`` (``build/ci/lib`` for the CI sample)
    * - prove
-     - ``ogleak.checks``, ``ogleak.report``
-     - written Liberty, currents, shipped leakage
-     - read-back and kit comparison verdicts, ``build/reports/characterise.md``,
-       ``build/reports/kit-leakage.md`` with its histogram ``kit-leakage.png``
+     - ``ogleak.checks``, ``ogleak.threestate``, ``ogleak.report``
+     - written Liberty, currents, shipped leakage and disable tables
+     - read-back, kit comparison and disable check verdicts, ``build/reports/characterise.md``
+       (with I(Z) at both holds and the disable checks), ``build/reports/kit-leakage.md`` with
+       its histogram ``kit-leakage.png`` and the twins of both kits
 
 Cells and corners
 -----------------
 
-The written libraries hold inv_1, buf_1, nand2_1, nor2_1, nand3_1, nor3_1, a21oi_2, o21ai_1
-and mux2i_1 of both kits, each with its pin capacitances, NLDM delay and transition tables and
-its leakage, except at a proof corner where its leakage misses the kit (section Kit comparison
-of leakage). einvp_1 is not built yet. The CI sample holds inv_1, buf_1, nand2_1
-and nand3_1 at tt_025C_1v80 and ff_125C_1v95.
+The written libraries hold inv_1, buf_1, nand2_1, nor2_1, nand3_1, nor3_1, a21oi_2, o21ai_1,
+mux2i_1 and the three-state einvp_1 of both kits, each with its pin capacitances, NLDM delay and
+transition tables and its leakage, except at a proof corner where its leakage misses the kit
+(section Kit comparison of leakage). The CI sample holds inv_1, buf_1, nand2_1, nand3_1 and
+einvp_1 at tt_025C_1v80 and ff_125C_1v95.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +229,18 @@ note, and any error line, fails the session with the deck and the point named.
      - a fallback while a point above the floor is finished keeps its 10 mV solution and is
        counted in the run log; a fallback anywhere else fails
 
+The three-state cell is placed twice in its deck. The first instance (``xdut``) has Z free, as
+every other cell's output, and serves the states with TE high. The second (``xhold``) has its own
+supply and input sources and Z on a source (``vhold_z``), as on a bus held by another driver. A
+state with TE low is solved on it twice, once with Z at 0 V and once at VDD, and printed under
+its index with ``low`` or ``high`` after it. Each hold is a point of its own for the finish, the
+Kirchhoff check (which takes in the current of Z) and the settling sample. While one instance
+is measured, the other waits with TE high and A high and its Z driven low, so that none of its
+nodes floats. On the hold instance that agrees with Z held at 0 V, and no current flows between
+the driver and the source. With Z at VDD the NMOS stack draws I(Z) from the holding source and
+dissipates VDD times I(Z) in the cell, which no pg pin delivers (section Liberty). At tt 1.80 V
+125 C in state A&!TE of hd einvp_1 that is 62.6 pW against 21.6 pW from VPWR and VPB.
+
 A session that fails a check leaves its cell out of the libraries and fails the run. Passing
 sessions are cached in ``build/cache`` under the hash of the deck with its includes expanded,
 the ngspice version line and a digest of every model file that the process section reaches.
@@ -276,7 +290,7 @@ largest transition over those side states, taken apart.
        2 ps
    * - added points
      - an interval whose centre misses is halved along each axis whose own midpoints miss too, or
-       along both where only the centre misses; at most 3 rounds and 13 points per axis
+       along both where only the centre misses; at most 4 rounds and 17 points per axis
    * - window
      - the ramp plus twice the expected delay and output edge plus 20 ps, the expected figures
        scaled from the nearest point already measured; a transient whose measurement fails runs
@@ -304,6 +318,59 @@ ngspice can stop a transient on a step of about 1e-24 s as it lands on the stop 
 the window is then solved to its end. Every other error line, warning or convergence note in a
 transient's output fails that transient.
 
+The three-state output of einvp_1 has three kinds of arc, each rendered from a template of its
+own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - template
+     - measurement
+   * - A to Z, ``combinational``
+     - ``edge.sp``
+     - as for every other cell, with TE high
+   * - TE to Z, ``three_state_enable``
+     - ``enable.sp``
+     - 50% of TE to 50% of Z into the grid loads, with Z starting at the other rail; the
+       transition as for a combinational arc
+   * - TE to Z, ``three_state_disable``
+     - ``disable.sp``
+     - on the hold instance with Z held at VDD/2, from 50% of TE until the current that the cell
+       drives into Z has fallen to 10% of its value at the start; ``cell_rise`` is 0 to Z (A high)
+       and ``cell_fall`` is 1 to Z (A low)
+   * - Z capacitance
+     - ``hold.sp``
+     - charge that ``vhold_z`` delivers over a 100 ps ramp of Z with TE low, divided by the supply,
+       per edge, the larger over both levels of A
+
+An enable starts from a disabled output that the last driver left at the other rail. A B source
+between Z and a preset source (``bpreset``, conductance 1 S times the voltage of ``release``)
+holds Z at that rail when the transient solves its starting point, and ``release`` ramps to zero
+between 5% and 10% of the TE ramp, before TE reaches any device's threshold. With ``release`` at
+zero the B source carries exactly nothing, so it never touches the operating points. The template
+sets ``release`` back to zero after its measurements and prints Z at the moment the preset has
+let go, and an enable whose Z lies more than 10% of the supply from its rail then fails. Because Z
+is held before the transient starts, every internal node of the cell starts at its DC level for a
+bus held at that rail. This is the slowest start: signoff's own enable bench pulls Z to the rail
+for 1.5 ns from a start with Z floating, which leaves the node between the two NMOS of hdll
+einvp_1 lower and its enable faster (pending row of ``ci-hdll``).
+
+A disabled output never crosses 50% into a capacitive load, and a resistive pull strong enough to
+move it overpowers this driver (a 10 kOhm pull to ground holds a driven-high hd einvp_1 output at
+0.674 V at tt 1.80 V 25 C, design review R25), so a delay defined on Z would describe the fixture. The disable delay
+is defined by the driver's current instead. It does not depend on the load, so its table runs
+over the grid's slews alone, on a template named ``grid_CELL_disable``, and every interval of it
+is held to the between-point bound along the slews. The enabled current must flow out of the cell
+for 1 to Z and into it for 0 to Z, or the transient fails. Under a slow TE ramp the NMOS stack of a
+0 to Z edge has nearly turned off by the time TE reaches 50%, so the current falls to 10% close
+to that point and the delay approaches zero or turns negative (hd tt_025C_1v80 of the CI sample
+``ogleak 0.1.0 run 2026-12-20T14:09:28Z``: 14.8 ps at 8 ps and -2.6 ps at 1.6 ns, where the kit
+gives 12.9 ps and 43.9 ps at 10 ps and 1.5 ns). A negative delay is written as measured. A disabled output has no transition of
+its own, and OpenSTA warns of a disable arc without one, so each disable group carries a scalar
+``rise_transition`` and ``fall_transition`` of zero. The pin capacitance of TE takes its rise from
+the enable transients and its fall from the disable transients, per edge the larger over A.
+
 The grid is chosen, and its between-point error measured, once per kit, cell and process, at the
 first corner of that process in the run (tt_025C_1v80, ss_125C_1v60, ff_125C_1v95). The same grid
 is used at every corner of that process.
@@ -316,7 +383,8 @@ where the grid failed). The run passes only when ``signoff/pending`` holds the r
 ``ogleak`` for the full run. Such a row never excuses inv_1, buf_1 or nand2_1, because a library
 without them cannot be mapped, nor a session whose ngspice process stopped during the transients.
 Such a session keeps its operating points, is not cached, and fails the run. The cache key also
-hashes ``ogleak.timing``, ``ogleak.logic``, the edge template and the kit's spinit.
+hashes ``ogleak.timing``, ``ogleak.logic``, every template in ``ogleak/decks`` and the kit's
+spinit.
 
 States below the floor
 ----------------------
@@ -374,6 +442,12 @@ and per pin and arc:
      - ``max_capacitance`` (the heaviest load of the grid) and one ``timing`` group per related
        pin with ``timing_sense``, ``timing_type : combinational``, ``cell_rise``, ``cell_fall``,
        ``rise_transition`` and ``fall_transition``
+   * - three-state output ``pin``
+     - ``three_state`` from the same switch-level evaluation as ``function`` (``(!TE)``),
+       ``capacitance`` measured with TE low, and after the ``combinational`` group one
+       ``three_state_enable`` group (``positive_unate``, tables as above) and one
+       ``three_state_disable`` group (``negative_unate``, ``cell_rise`` and ``cell_fall`` on
+       ``grid_CELL_disable``, scalar zero transitions)
 
 A proof corner that is not signed off has no ``lu_table_template``, ``max_capacitance`` or
 ``timing`` group. A cell whose leakage misses the kit at a proof corner (section Kit comparison
@@ -383,6 +457,15 @@ no leakage from such a cell and gives no warning, so on that library it counts o
 whose leakage is written. The library therefore names each of these cells with its median in a
 header comment (``leakage left out: inv_1 65.9%, ...``). A library without such a cell has no
 such comment.
+
+A state in which the three-state output floats (einvp_1 with TE low) is written from its two
+holds. Its ``leakage_power`` is the mean of the low hold's VPWR and VPB power and the high hold's
+VPWR and VPB power plus VDD times I(Z), with I(Z) positive into the cell. The low hold's I(Z) is
+never added, because it flows at 0 V. Its ``leakage_current`` is written twice, once per hold,
+with the held level of Z in ``when`` (``A&!TE&!Z`` and ``A&!TE&Z``), each with the pg currents of
+that hold and the ``gate_leakage`` of every input. ``cell_leakage_power`` takes the held state's
+group plus VDD times the currents of its inputs at 1, taken as the mean of the two holds. OpenSTA
+3.1.0 and Yosys 0.69 read a library with such groups without a warning.
 
 No library holds ``internal_power``, so ``report_power`` shows zero internal power. Internal
 power is not characterised until release 3.
@@ -483,11 +566,39 @@ Every own check lives in ``ogleak.checks``.
      - ``ogleak run``
      - median error per cell and proof corner at most 50% for what is written, every miss and
        every emptied corner on ``signoff/pending`` with its median within one point
+   * - three-state disable
+     - ``ogleak run``
+     - the written ``three_state_disable`` tables of every library with timing, read back from the
+       file, against a separate ngspice run at the middle grid slew and at the centre of the last
+       slew interval, both edges, within 5% or 2 ps
+   * - kit disable tables
+     - ``ogleak run``
+     - the written disable tables at every entry of the kit's einvp_1 tables at tt_025C_1v80
+       (linear in slew, never extrapolated), median relative error over both edges at most 25%;
+       each edge's own median is reported beside it
+   * - three-state leakage
+     - ``ogleak check readback``
+     - a held state's ``leakage_power`` against its definition and the pg currents and
+       ``gate_leakage`` of each hold within the printed digits, and I(Z) of each hold, recovered by
+       Kirchhoff's law from that hold's written pg currents and its inputs' ``gate_leakage`` at
+       their own levels, within the session's Kirchhoff bound plus the printed digits; both far
+       inside the 5% or 1 pA that the architecture sets, which at 25 C would judge nothing
 
 The read-back reads the written file with its own parser and takes ``leakage_power_unit`` and
 ``current_unit`` from the written header through its own unit table, never through the writer's,
 so a wrong scale in the writer cannot cancel. Both sides hold the same numbers, so any
 difference beyond the eight significant digits that the writer prints is a fault of the writer.
+
+The separate disable run has a deck of its own: Z is held at VDD/2 by a source, TE falls over the
+ramp of the header thresholds, and ``wrdata`` writes the TE voltage and the current of Z. The
+crossing is found in Python, linear between time points, so the session's ``meas`` is not
+repeated. A cell whose disable table misses either disable check is left out of that library,
+the library is written again, and the run passes only when ``signoff/pending`` lists the cell's
+``present`` row there with the measured error.
+
+The kit comparison's report (``build/reports/kit-leakage.md``) also lists, for each kit, every
+cell of the ten with its twin, the cell of the same name in the other kit's CDL, and names every
+missing twin.
 
 ``ogleak run`` runs every check and exits non-zero when one fails. Planted faults in
 ``tests/faults`` are run by signoff through ``signoff/ci-hd.toml``.

@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from ogleak import kit, netlist
-from ogleak.measure import FLOOR
+from ogleak.measure import FLOOR, KIRCHHOFF_RELATIVE
 
 # the writer prints eight significant digits
 PRINTED = 1e-7
@@ -48,6 +48,8 @@ class StateLeakage:
     power: dict = field(default_factory=dict)
     current: dict = field(default_factory=dict)
     gate: dict = field(default_factory=dict)
+    # leakage_current groups of a held output, by (output, "low" or "high")
+    holds: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -97,8 +99,34 @@ def _name(group, where):
     return str(_plain(group.args[0]))
 
 
+def _read_currents(group, state, where, amperes):
+    for pg_current in group.get_groups("pg_current"):
+        pin = _name(pg_current, where)
+        if pin in state.current:
+            raise CheckError(f"{where}: pg_current {pin} is given twice")
+        state.current[pin] = _number(pg_current, "value", f"{where} {pin}") * amperes
+    for gate in group.get_groups("gate_leakage"):
+        pin = _name(gate, where)
+        if pin in state.gate:
+            raise CheckError(f"{where}: gate_leakage {pin} is given twice")
+        state.gate[pin] = {level: _number(gate, f"input_{level}_value", f"{where} {pin}") * amperes
+                           for level in ("low", "high")}
+
+
+def _outputs(cell, where):
+    outputs = set()
+    for pin in cell.get_groups("pin"):
+        name = _name(pin, where)
+        if pin.get_attributes("direction") and _text(pin, "direction", f"{where} pin {name}") == "output":
+            outputs.add(name)
+    return outputs
+
+
 def read_library(path):
-    """Leakage of every cell of a written library, powers in W and currents in A."""
+    """Leakage of every cell of a written library, powers in W and currents in A.
+
+    A leakage_current group whose when names an output (A&!TE&Z) is filed as a
+    hold of the state named by its other literals."""
     path = Path(path)
     try:
         text = kit.open_text(path).read()
@@ -120,6 +148,7 @@ def read_library(path):
         if cell_name in cells:
             raise CheckError(f"{where}: cell is given twice")
         mean = _number(cell, "cell_leakage_power", where) * watts if cell.get_attributes("cell_leakage_power") else None
+        outputs = _outputs(cell, where)
         records = {}
 
         def record(when):
@@ -135,20 +164,21 @@ def read_library(path):
 
         for group in cell.get_groups("leakage_current"):
             when = _text(group, "when", f"{where} leakage_current")
-            state = record(when)
-            if state.current or state.gate:
-                raise CheckError(f"{where} leakage_current {when}: given twice")
-            for pg_current in group.get_groups("pg_current"):
-                pin = _name(pg_current, f"{where} {when}")
-                if pin in state.current:
-                    raise CheckError(f"{where} {when}: pg_current {pin} is given twice")
-                state.current[pin] = _number(pg_current, "value", f"{where} {when} {pin}") * amperes
-            for gate in group.get_groups("gate_leakage"):
-                pin = _name(gate, f"{where} {when}")
-                if pin in state.gate:
-                    raise CheckError(f"{where} {when}: gate_leakage {pin} is given twice")
-                state.gate[pin] = {level: _number(gate, f"input_{level}_value", f"{where} {when} {pin}") * amperes
-                                   for level in ("low", "high")}
+            literals = [literal.strip() for literal in when.split("&")]
+            held = [literal for literal in literals if literal.lstrip("!") in outputs]
+            if len(held) > 1:
+                raise CheckError(f"{where} leakage_current {when}: names more than one output")
+            if held:
+                holds = record("&".join(literal for literal in literals if literal != held[0])).holds
+                key = (held[0].lstrip("!"), "low" if held[0].startswith("!") else "high")
+                if key in holds:
+                    raise CheckError(f"{where} leakage_current {when}: given twice")
+                state = holds[key] = StateLeakage(when)
+            else:
+                state = record(when)
+                if state.current or state.gate:
+                    raise CheckError(f"{where} leakage_current {when}: given twice")
+            _read_currents(group, state, f"{where} {when}", amperes)
         cells[cell_name] = CellLeakage(cell_name, mean, list(records.values()))
     return cells
 
@@ -157,12 +187,83 @@ def _levels(when):
     return {literal.lstrip("!"): not literal.startswith("!") for literal in when.split("&")}
 
 
+def _printed_bound(value):
+    return PRINTED * abs(value)
+
+
+def _recovered_bound(session, written):
+    """How far the held output's current taken by Kirchhoff's law from the written currents may lie
+    from the session's: the Kirchhoff bound of the session's point and the printed digits of the
+    written currents. Both lie far inside the 5% or 1 pA of the three-state leakage check."""
+    return (KIRCHHOFF_RELATIVE * max(abs(value) for value in session.values()) + FLOOR
+            + PRINTED * sum(abs(value) for value in written))
+
+
+def _group_power(state, vdd):
+    """VPWR and VPB power of a state, worked out apart from the writer's.
+
+    A held state takes the mean of its two holds, the high hold adding VDD times
+    I(Z) that the other driver delivers into the cell."""
+    if state.holds is None:
+        return vdd * (state.currents["VPWR"] + state.currents["VPB"])
+    low, high = state.holds["low"], state.holds["high"]
+    return vdd * (low["VPWR"] + low["VPB"] + high["VPWR"] + high["VPB"] + high[state.held]) / 2
+
+
+def _compare_currents(report, item, written, cell, state, levels, by_levels, currents_of, bound):
+    for pin in kit.POWER_PINS:
+        if pin not in written.current:
+            report.failures.append(f"{item}: no pg_current for {pin}")
+            continue
+        expected = currents_of(state)[pin]
+        report.compare(f"{item} {pin} current", written.current[pin], expected, bound(expected))
+    for pin in cell.inputs:
+        if pin not in written.gate:
+            report.failures.append(f"{item}: no gate_leakage for {pin}")
+            continue
+        for level in (False, True):
+            other = by_levels[frozenset(dict(levels, **{pin: level}).items())]
+            expected = currents_of(other)[pin]
+            name = "high" if level else "low"
+            report.compare(f"{item} {pin} input_{name}_value", written.gate[pin][name], expected, bound(expected))
+
+
+def _compare_holds(report, item, group, cell, state, levels, by_levels):
+    if group.current or group.gate:
+        report.failures.append(f"{item}: leakage_current {group.when!r} holds no output")
+    expected = {(state.held, "low"), (state.held, "high")}
+    for key in sorted(set(group.holds) - expected):
+        report.failures.append(f"{item}: leakage_current {group.holds[key].when!r} holds {key[0]}, "
+                               f"not {state.held}")
+    for hold in ("low", "high"):
+        written = group.holds.get((state.held, hold))
+        if written is None:
+            report.failures.append(f"{item}: no leakage_current with {state.held} held {hold}")
+            continue
+
+        def currents_of(other, hold=hold):
+            return other.holds[hold] if other.held == state.held else other.currents
+
+        _compare_currents(report, f"{item} {hold} hold", written, cell, state, levels, by_levels, currents_of,
+                          _printed_bound)
+
+        # held output by Kirchhoff's law
+        if set(kit.POWER_PINS) <= set(written.current) and set(cell.inputs) <= set(written.gate):
+            terms = [written.current[pin] for pin in kit.POWER_PINS]
+            terms += [written.gate[pin]["high" if levels[pin] else "low"] for pin in cell.inputs]
+            expected = state.holds[hold][state.held]
+            report.compare(f"{item} {hold} hold {state.held} current", -sum(terms), expected,
+                           _recovered_bound(state.holds[hold], terms))
+
+
 def readback(path, cells, vdd):
     """Matches a written library, state by state, with the session currents it was written from.
 
     cells are the liberty.CellData that went into the library, with currents in amperes.
     Both sides hold the same numbers, so any difference beyond the printed digits is a
-    fault of the writer."""
+    fault of the writer. That holds for a held state's group and the currents of each hold
+    too; the held output's current, which no group holds, is taken from each hold's written
+    currents by Kirchhoff's law."""
     written = read_library(path)
     report = Report()
     for cell in cells:
@@ -188,8 +289,8 @@ def readback(path, cells, vdd):
         powers = []
         for state in cell.states:
             levels = _levels(state.when)
-            powers.append(vdd * (state.currents["VPWR"] + state.currents["VPB"]
-                                 + sum(state.currents[pin] for pin in cell.inputs if levels[pin])))
+            power = _group_power(state, vdd)
+            powers.append(power + vdd * sum(state.currents[pin] for pin in cell.inputs if levels[pin]))
             group = by_when.get(canonical_when(state.when))
             if group is None:
                 report.failures.append(f"{cell.name}: state {state.when} is missing")
@@ -197,30 +298,25 @@ def readback(path, cells, vdd):
             item = f"{cell.name} {state.when}"
             if set(group.power) != {"VPWR"}:
                 report.failures.append(f"{item}: leakage_power is related to {sorted(group.power)}, not VPWR alone")
+            elif state.holds is None:
+                report.compare(f"{item} VPWR and VPB power", group.power["VPWR"], power, _printed_bound(power))
             else:
-                supplied = vdd * (state.currents["VPWR"] + state.currents["VPB"])
-                report.compare(f"{item} VPWR and VPB power", group.power["VPWR"], supplied, PRINTED * abs(supplied))
-            for pin in kit.POWER_PINS:
-                if pin not in group.current:
-                    report.failures.append(f"{item}: no pg_current for {pin}")
-                    continue
-                expected = state.currents[pin]
-                report.compare(f"{item} {pin} current", group.current[pin], expected, PRINTED * abs(expected))
-            for pin in cell.inputs:
-                if pin not in group.gate:
-                    report.failures.append(f"{item}: no gate_leakage for {pin}")
-                    continue
-                for level in (False, True):
-                    other = by_levels[frozenset(dict(levels, **{pin: level}).items())]
-                    expected = other.currents[pin]
-                    name = "high" if level else "low"
-                    report.compare(f"{item} {pin} input_{name}_value", group.gate[pin][name], expected,
-                                   PRINTED * abs(expected))
+                report.compare(f"{item} power with {state.held} held", group.power["VPWR"], power,
+                               _printed_bound(power))
+
+            if state.holds is not None:
+                _compare_holds(report, item, group, cell, state, levels, by_levels)
+                continue
+            for key in sorted(group.holds):
+                report.failures.append(f"{item}: leakage_current {group.holds[key].when!r} holds an output "
+                                       f"in a state that is not held")
+            _compare_currents(report, item, group, cell, state, levels, by_levels,
+                              lambda other: other.currents, _printed_bound)
         if written[cell.name].mean is None:
             report.failures.append(f"{cell.name}: no cell_leakage_power")
         elif powers:
             mean = sum(powers) / len(powers)
-            report.compare(f"{cell.name} cell_leakage_power", written[cell.name].mean, mean, PRINTED * abs(mean))
+            report.compare(f"{cell.name} cell_leakage_power", written[cell.name].mean, mean, _printed_bound(mean))
     if report.compared == 0 and not report.failures:
         report.failures.append(f"{path}: nothing was compared")
     return report
@@ -799,3 +895,121 @@ def written_kit_leakage(path, kit_name, corner, shipped, left_out):
             failures.append(f"{Path(path).name} {name}: holds leakage whose median error against the kit is "
                             f"{percent(value)}, above {percent(KIT_BOUND)}")
     return failures
+
+
+# kit disable tables
+
+# median error of the written disable delays against the kit's own tables, over both edges
+KIT_DISABLE_BOUND = 0.25
+
+# a slew this close to an end of the written slews is taken as on it, so that unit scaling cannot push it out
+SLEW_TOLERANCE = 1e-9
+
+
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def along_slews(slews, values, slew, where):
+    """Value of a 1-D table at one slew, linear between its slews and never extrapolated."""
+    slews, values = list(slews), list(values)
+    if not slews or len(slews) != len(values):
+        raise CheckError(f"{where}: {len(values)} values for {len(slews)} slews")
+    if not all(_finite(value) for value in slews + values):
+        raise CheckError(f"{where}: the table holds a value that is not a number")
+    if any(low >= high for low, high in zip(slews, slews[1:])):
+        raise CheckError(f"{where}: the slews do not rise strictly")
+    if not _finite(slew) or not slews[0] * (1 - SLEW_TOLERANCE) <= slew <= slews[-1] * (1 + SLEW_TOLERANCE):
+        raise CheckError(f"{where}: slew {slew!r} s lies outside the written slews, {slews[0]:.4g} s to "
+                         f"{slews[-1]:.4g} s")
+    slew = min(max(slew, slews[0]), slews[-1])
+    for k in range(len(slews) - 1):
+        if slew <= slews[k + 1]:
+            share = (slew - slews[k]) / (slews[k + 1] - slews[k])
+            return values[k] + share * (values[k + 1] - values[k])
+    return values[-1]
+
+
+@dataclass
+class KitDisable:
+    """Rows (edge, slew, load, written, kit, relative error) and their median."""
+    rows: list
+    median: float
+
+    @property
+    def passed(self):
+        return self.median <= KIT_DISABLE_BOUND
+
+
+def kit_disable(written, shipped, where="disable"):
+    """The written 1-D disable tables, {edge: (slews, delays)}, at every entry of the kit's
+    tables, {edge: (slews, loads, delays by slew then load)}, all in s and F."""
+    rows = []
+    for edge in ("rise", "fall"):
+        for label, side in (("written", written), ("kit", shipped)):
+            if edge not in side:
+                raise CheckError(f"{where}: no {label} {edge} table")
+        slews, delays = written[edge]
+        kit_slews, loads, values = shipped[edge]
+        if len(values) != len(kit_slews) or any(len(row) != len(loads) for row in values):
+            raise CheckError(f"{where}: the kit {edge} table does not hold {len(kit_slews)} by {len(loads)} values")
+        for slew, row in zip(kit_slews, values):
+            value = along_slews(slews, delays, slew, f"{where} written {edge}")
+            for load, reference in zip(loads, row):
+                if not _finite(reference) or not reference > 0:
+                    raise CheckError(f"{where}: kit {edge} delay {reference!r} at slew {slew:.4g} s and load "
+                                     f"{load:.4g} F has no relative error")
+                rows.append((edge, slew, load, value, reference, abs(value - reference) / reference))
+    return KitDisable(rows, median(row[-1] for row in rows))
+
+
+def written_disable(path, cell_name):
+    """The three_state_disable tables of one cell in a written library, {edge: (slews in s, delays in s)},
+    read through the file's own time unit and 1-D template."""
+    path = Path(path)
+    try:
+        library = parse_liberty(kit.open_text(path).read())
+    except Exception as error:
+        raise CheckError(f"{path}: does not parse ({error})") from error
+    time_text = _text(library, "time_unit", path.name)
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*", time_text)
+    if not match:
+        raise CheckError(f"{path.name}: time_unit {time_text!r} is not understood")
+    seconds = float(match.group(1)) * {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}[match.group(2)]
+    templates = {_name(group, path.name): group for group in library.get_groups("lu_table_template")}
+    cells = [group for group in library.get_groups("cell") if _name(group, path.name) == cell_name]
+    if len(cells) != 1:
+        raise CheckError(f"{path.name}: cell {cell_name} is given {len(cells)} times")
+
+    found = {}
+    for pin in cells[0].get_groups("pin"):
+        for group in pin.get_groups("timing"):
+            kinds = group.get_attributes("timing_type")
+            if [_plain(kind) for kind in kinds] != ["three_state_disable"]:
+                continue
+            for edge in ("rise", "fall"):
+                where = f"{path.name} {cell_name} three_state_disable cell_{edge}"
+                tables = group.get_groups(f"cell_{edge}")
+                if len(tables) != 1 or edge in found:
+                    raise CheckError(f"{where}: given {len(tables) + (edge in found)} times, expected once")
+                template = templates.get(_name(tables[0], where))
+                if template is None:
+                    raise CheckError(f"{where}: its template is not in the library")
+                if _text(template, "variable_1", where) != "input_net_transition" or template.get_attributes(
+                        "variable_2"):
+                    raise CheckError(f"{where}: the template is not a table over input_net_transition alone")
+                slews = _table_numbers(template, "index_1", where)
+                delays = _table_numbers(tables[0], "values", where)
+                if len(delays) != len(slews):
+                    raise CheckError(f"{where}: {len(delays)} delays for {len(slews)} slews")
+                found[edge] = ([slew * seconds for slew in slews], [delay * seconds for delay in delays])
+    if set(found) != {"rise", "fall"}:
+        raise CheckError(f"{path.name}: {cell_name} has no three_state_disable table of both edges")
+    return found
+
+
+def _table_numbers(group, name, where):
+    try:
+        return kit.table_numbers(kit.one_list(group, name, where), f"{where} {name}")
+    except kit.KitError as error:
+        raise CheckError(str(error)) from None

@@ -70,8 +70,52 @@ def summary(outcome, plan, path, details):
             lines.append(f"| {kit_name} | {short} | {process} | {len(item.grid.slews)} | {len(item.grid.loads)} | "
                          f"{heaviest} | {between} | {item.transients} |")
     lines += capacitance
+    lines += held_lines(outcome)
+    lines += disable_lines(outcome)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def held_lines(outcome):
+    """The held output's current at both holds, for every state with a three-state output held, at the
+    signed-off corners."""
+    signed = {corner.name for corner in corners.SIGNED_OFF}
+    lines = []
+    for kit_name, corner, _, data in outcome.libraries:
+        if corner.name not in signed:
+            continue
+        for cell in data:
+            for state in cell.states:
+                if state.holds is None:
+                    continue
+                if not lines:
+                    lines = ["", "| kit | corner | cell | state | I(Z) into the cell, Z at 0 V | "
+                                 "I(Z) into the cell, Z at VDD | VDD times I(Z) at VDD | leakage_power |",
+                             "|---|---|---|---|---|---|---|---|"]
+                low, high = (state.holds[hold][state.held] for hold in measure.HOLDS)
+                lines.append(f"| {kit_name} | {corner.name} | {cell.name.split('__')[-1]} | {state.when} | "
+                             f"{low:.4e} A | {high:.4e} A | {corner.vdd * high:.4e} W | "
+                             f"{liberty.group_power(state, corner.vdd):.4e} W |")
+    return lines
+
+
+def disable_lines(outcome):
+    """The disable checks: each written disable table against the separate run, and against the kit."""
+    lines = []
+    separate = [row for row in outcome.disable_rows if row[3] != "kit"]
+    if separate:
+        lines += ["", "| kit | corner | cell | edge | slew | table | separate run | share of 5% or 2 ps |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for kit_name, corner, short, edge, slew, table, actual, share in separate:
+            lines.append(f"| {kit_name} | {corner} | {short} | {edge} | {slew * 1e12:.4g} ps | {table * 1e12:.3f} ps | "
+                         f"{actual * 1e12:.3f} ps | {share:.3f} |")
+    against = [row for row in outcome.disable_rows if row[3] == "kit"]
+    if against:
+        lines += ["", "| kit | corner | cell | median error of the disable delays against the kit | 0 to Z alone | "
+                      "1 to Z alone |", "|---|---|---|---|---|---|"]
+        lines += [f"| {row[0]} | {row[1]} | {row[2]} | {checks.percent(row[-1])} | {checks.percent(row[4])} | "
+                  f"{checks.percent(row[5])} |" for row in against]
+    return lines
 
 
 def capacitance_lines(outcome, plan):
@@ -83,9 +127,12 @@ def capacitance_lines(outcome, plan):
         for (owner, short, process), item in outcome.timing.items():
             if owner != kit_name or process != reference.process:
                 continue
+            name = kit.full_name(kit_name, short)
+            inputs = netlist.read_cdl(kit.cdl_path(kit_name), name).inputs
             for corner in item.corners:
                 if (round(corner.vdd, 6), round(corner.temp, 6)) == (reference.vdd, reference.temp):
-                    written[kit.full_name(kit_name, short)] = corner.capacitance
+                    # the three-state output's capacitance is written too, and the kit figure covers inputs
+                    written[name] = {pin: edges for pin, edges in corner.capacitance.items() if pin in inputs}
         if not written:
             continue
         try:
@@ -130,7 +177,8 @@ def command_run(arguments, check=True):
         shipped = [item for kit_name in plan.kits for item in kit.shipped_files(kit_name)]
         written = report.kit_leakage(outcome.comparisons, outcome.kit_failures, details,
                                      plan.build / "reports" / "kit-leakage.md",
-                                     plan.build / "reports" / "kit-leakage.png", shipped, sorted(outcome.no_proof))
+                                     plan.build / "reports" / "kit-leakage.png", shipped, sorted(outcome.no_proof),
+                                     kit.twins(flow.ALL_CELLS, plan.kits))
         flow.say(f"kit comparison report: {written}")
     flow.say(f"{outcome.sessions} sessions, {outcome.model_loads} model loads, {outcome.seconds:.0f} s")
     for failure in outcome.failures:

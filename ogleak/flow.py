@@ -10,12 +10,13 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ogleak import checks, corners, junctions, kit, liberty, logic, measure, netlist, spice, timing
+from ogleak import checks, corners, junctions, kit, liberty, logic, measure, netlist, spice, threestate, timing
 
 ALL_CELLS = ("nand3_1", "nor3_1", "a21oi_2", "o21ai_1", "mux2i_1", "einvp_1",
              "inv_1", "buf_1", "nand2_1", "nor2_1")
-BUILT_CELLS = ("inv_1", "buf_1", "nand2_1", "nor2_1", "nand3_1", "nor3_1", "a21oi_2", "o21ai_1", "mux2i_1")
-CI_CELLS = ("inv_1", "buf_1", "nand2_1", "nand3_1")
+BUILT_CELLS = ("inv_1", "buf_1", "nand2_1", "nor2_1", "nand3_1", "nor3_1", "a21oi_2", "o21ai_1", "mux2i_1",
+               "einvp_1")
+CI_CELLS = ("inv_1", "buf_1", "nand2_1", "nand3_1", "einvp_1")
 TIMED_CELLS = BUILT_CELLS
 
 # a library without these cannot be mapped, so a pending row never excuses leaving one out
@@ -76,6 +77,9 @@ class Outcome:
     kit_failures: list = field(default_factory=list)
     # (kit, process) of every process of the run whose kit ships no leakage for it
     no_proof: set = field(default_factory=set)
+    # rows of the disable checks, and (kit, cell, corner name) of a cell whose disable table misses
+    disable_rows: list = field(default_factory=list)
+    disable_missed: dict = field(default_factory=dict)
 
 
 def say(text):
@@ -320,9 +324,8 @@ def floor_check(plan, cells, paths, outcome, listed=()):
         wanted = {(round(corner.vdd, 6), round(corner.temp, 6)) for corner in plan.written_corners(kit_name)
                   if corner.process == process and (kit_name, short, corner.name) not in missed}
         for point in points:
-            supplied = point.delivered("vvpwr") + point.delivered("vvpb")
-            if point.key[:2] in wanted and abs(supplied) < measure.FLOOR:
-                chosen.setdefault((kit_name, short, process), []).append((point.vdd, point.temp, point.state))
+            if point.key[:2] in wanted and abs(supplied(point)) < measure.FLOOR:
+                chosen.setdefault((kit_name, short, process), []).append(point.key)
     jobs = [(key, spice.PointSession(cells[key[:2]], key[2], tuple(points), paths[key[:2]]))
             for key, points in sorted(chosen.items())]
     lower = run_sessions(plan, jobs, outcome, label="floor")
@@ -334,10 +337,10 @@ def floor_check(plan, cells, paths, outcome, listed=()):
         for point in points:
             session = first[point.key]
             corner = corners.Corner(process, point.vdd, point.temp)
-            figures.append((f"{kit_name} {short} {point.vdd:g} V {point.temp:g} C {names[point.state]}",
-                            session.delivered("vvpwr") + session.delivered("vvpb"),
-                            point.delivered("vvpwr") + point.delivered("vvpb")))
-            states.append((kit_name, short, corner.name, names[point.state]))
+            held = f" held {point.hold}" if point.hold else ""
+            figures.append((f"{kit_name} {short} {point.vdd:g} V {point.temp:g} C {names[point.state]}{held}",
+                            supplied(session), supplied(point)))
+            states.append((kit_name, short, corner.name, names[point.state] + held))
     report = checks.below_floor(figures)
     for item, session, lower_current in figures:
         say(f"floor {item}: VPWR and VPB {session:.3e} A at gmin {spice.SESSION_GMIN:g}, "
@@ -357,6 +360,11 @@ def floor_check(plan, cells, paths, outcome, listed=()):
         say(f"floor check: {report.judged} states below {measure.FLOOR:g} A{failed_sessions}, {verdict}")
 
 
+def supplied(point):
+    """Current that VPWR and VPB deliver at one operating point, of the hold instance where it is held."""
+    return sum(point.delivered(spice.source_name(pin, point.hold is not None)) for pin in kit.SUPPLY_PINS)
+
+
 def corner_timing(cell_timing, corner):
     """The tables of one corner, or the reason why there are none."""
     for item in cell_timing.corners:
@@ -368,14 +376,24 @@ def corner_timing(cell_timing, corner):
 def cell_data(kit_name, cell, corner, points, cell_timing=None):
     by_key = {point.key: point for point in points}
     functions, three_state = logic.functions(cell)
+    held = spice.held_output(cell)
+    pins = tuple(kit.POWER_PINS) + tuple(cell.inputs)
     states = []
     for state in logic.states(cell):
-        point = by_key.get((round(corner.vdd, 6), round(corner.temp, 6), state.index))
-        if point is None:
-            raise KeyError(f"{cell.name} has no point at {corner.name} state {state.when}")
-        currents = {pin: point.delivered(spice.source_name(pin)) for pin in kit.POWER_PINS}
-        currents.update({pin: point.delivered(spice.source_name(pin)) for pin in cell.inputs})
-        states.append(liberty.StateData(state.when, currents))
+        key = (round(corner.vdd, 6), round(corner.temp, 6), state.index)
+        point = by_key.get(key)
+        if point is not None:
+            states.append(liberty.StateData(state.when, {pin: point.delivered(spice.source_name(pin)) for pin in pins}))
+            continue
+        holds = {}
+        for hold in measure.HOLDS:
+            point = by_key.get(key + (hold,))
+            if point is None:
+                raise KeyError(f"{cell.name} has no point at {corner.name} state {state.when}"
+                               + (f" held {hold}" if held else ""))
+            holds[hold] = {pin: point.delivered(spice.source_name(pin, True)) for pin in pins + (held,)}
+        currents = {pin: sum(holds[hold][pin] for hold in measure.HOLDS) / len(holds) for pin in pins}
+        states.append(liberty.StateData(state.when, currents, holds=holds, held=held))
     data = liberty.CellData(name=cell.name, area=kit.cell_area(kit_name, cell.name),
                             inputs=list(cell.inputs), outputs=list(cell.outputs),
                             functions=functions, three_state=three_state, states=states)
@@ -398,8 +416,7 @@ def compare_with_kit(plan, cells, outcome):
                 for short in chosen:
                     data = cell_data(kit_name, cells[kit_name, short], corner,
                                      outcome.results[kit_name, short, corner.process])
-                    written = {state.when: corner.vdd * sum(state.currents[pin] for pin in kit.SUPPLY_PINS)
-                               for state in data.states}
+                    written = {state.when: liberty.group_power(state, corner.vdd) for state in data.states}
                     comparison.add(short, written, shipped[data.name])
             except (kit.KitError, checks.CheckError) as error:
                 outcome.failures.append(f"kit comparison {kit_name} {corner.name}: {error}")
@@ -479,10 +496,14 @@ def write_libraries(plan, cells, outcome, provenance):
                         stopped = any(failure.startswith(spice.STOPPED) for failure in cell_timing.failures)
                         left_out.append((short, f"a transient measurement failed: {reason}", not stopped))
                         continue
+                missed_disable = outcome.disable_missed.get((kit_name, short, corner.name))
+                if missed_disable:
+                    left_out.append((short, f"its three_state_disable table misses {missed_disable}", True))
+                    continue
                 data.append(cell_data(kit_name, cells[kit_name, short], corner, points, cell_timing))
                 data[-1].leakage = (kit_name, short, corner.name) not in missed
                 drawn = [state.when for state in data[-1].states
-                         if not state.currents["VPWR"] + state.currents["VPB"] > 0]
+                         if not liberty.group_power(state, corner.vdd) > 0]
                 if drawn:
                     data.pop()
                     left_out.append((short, f"VPWR and VPB deliver no positive power in {', '.join(drawn)}", False))
@@ -534,6 +555,79 @@ def write_libraries(plan, cells, outcome, provenance):
             liberty.write_library(path, kit_name, corner, header, data, details)
             outcome.libraries.append((kit_name, corner, path, data))
             say(f"{kit_name} {corner.name}: wrote {path}")
+
+
+def disable_checks(plan, cells, paths, outcome):
+    """The written three_state_disable tables against a separate ngspice run at one grid slew and one
+    slew between grid points, and against the kit's tables at the kit's reference corner.
+
+    Returns whether a cell missed, so that its libraries are written again without it."""
+    thresholds = {kit_name: timing.Thresholds.from_header(kit.read_header(kit_name)) for kit_name in plan.kits}
+    missed = False
+    folder = Path(tempfile.mkdtemp(prefix="disable-", dir=plan.build / "runs"))
+    for number, (kit_name, corner, path, data) in enumerate(outcome.libraries):
+        for item in data:
+            if not liberty.has_disable_tables(item):
+                continue
+            short = item.name.split("__")[-1]
+            name = f"{kit_name} {corner.name} {short}"
+            errors = []
+            try:
+                written = checks.written_disable(path, item.name)
+                run = threestate.DisableRun(cells[kit_name, short], paths[kit_name, short], corner.process,
+                                            corner.vdd, corner.temp, thresholds[kit_name],
+                                            threestate.check_slews(written["rise"][0]))
+                result = threestate.compare_run(written, threestate.run_disable(run, folder / f"r{number}"))
+            except (checks.CheckError, threestate.DisableError, spice.SpiceError) as error:
+                outcome.failures.append(f"disable check {name}: {error}")
+                say(f"disable check {name}: FAIL, {error}")
+                continue
+            for edge, slew, table, actual, share in result.rows:
+                outcome.disable_rows.append((kit_name, corner.name, short, edge, slew, table, actual, share))
+                if share > 1:
+                    errors.append(f"the separate run by {abs(table - actual) * 1e12:.2f} ps at {edge} "
+                                  f"{slew * 1e12:.4g} ps ({table * 1e12:.2f} ps written, {actual * 1e12:.2f} ps "
+                                  f"run, {share:.2f} of 5% or 2 ps)")
+            worst = max(result.rows, key=lambda row: row[-1])
+            say(f"disable check {name}: {len(result.rows)} points, worst {worst[-1]:.2f} of 5% or 2 ps "
+                f"({worst[0]} at {worst[1] * 1e12:.4g} ps, {worst[2] * 1e12:.2f} ps written, "
+                f"{worst[3] * 1e12:.2f} ps run), {'FAIL' if errors else 'pass'}")
+            if corner.name == kit.REFERENCE_CORNER:
+                try:
+                    reference = checks.kit_disable({edge: written[edge] for edge in written},
+                                                   kit.shipped_disable(kit_name, corner.name, item.name), name)
+                except (checks.CheckError, kit.KitError) as error:
+                    outcome.failures.append(f"kit disable tables {name}: {error}")
+                    say(f"kit disable tables {name}: FAIL, {error}")
+                    reference = None
+                if reference is not None:
+                    # the bound takes both edges together; each edge's own median is reported beside it
+                    apart = [checks.median([row[-1] for row in reference.rows if row[0] == edge])
+                             for edge in ("rise", "fall")]
+                    edges = f"rise {checks.percent(apart[0])}, fall {checks.percent(apart[1])}"
+                    outcome.disable_rows.append((kit_name, corner.name, short, "kit", *apart, None, reference.median))
+                    say(f"kit disable tables {name}: median error {checks.percent(reference.median)} over "
+                        f"{len(reference.rows)} entries ({edges}), {'pass' if reference.passed else 'FAIL'}")
+                    if not reference.passed:
+                        errors.append(f"the kit's tables by a median of {checks.percent(reference.median)} "
+                                      f"(bound {checks.percent(checks.KIT_DISABLE_BOUND)})")
+            if errors:
+                outcome.disable_missed[kit_name, short, corner.name] = "; ".join(errors)
+                missed = True
+    shutil.rmtree(folder, ignore_errors=True)
+    return missed
+
+
+def write_checked(plan, cells, paths, outcome, provenance, check=True):
+    """The libraries, written again without every cell whose disable table misses a disable check."""
+    written_from = len(outcome.failures)
+    write_libraries(plan, cells, outcome, provenance)
+    checked_from = len(outcome.failures)
+    if check and disable_checks(plan, cells, paths, outcome):
+        # the second writing replaces the first and what it reported
+        outcome.failures[written_from:] = outcome.failures[checked_from:]
+        outcome.libraries, outcome.listed = [], []
+        write_libraries(plan, cells, outcome, provenance)
 
 
 def readback(plan, libraries):
@@ -606,7 +700,7 @@ def characterise(plan, provenance, check=True, listed=(), kit_rows=None):
     compare_with_kit(plan, cells, outcome)
     if check:
         floor_check(plan, cells, paths, outcome, listed)
-    write_libraries(plan, cells, outcome, provenance)
+    write_checked(plan, cells, paths, outcome, provenance, check)
     if check:
         outcome.failures += readback(plan, outcome.libraries)
     if check and kit_rows is not None:

@@ -573,3 +573,155 @@ def shipped_capacitance(kit, corner_name, cells):
             raise KitError(f"{where}: no input pin")
         found[cell] = pins
     return found
+
+
+# shipped disable tables
+
+# tables of each disable timing_type, since hd writes both edges in one group and hdll one group per edge
+_DISABLE_TYPES = {
+    "three_state_disable": ("cell_rise", "cell_fall"),
+    "three_state_disable_rise": ("cell_rise",),
+    "three_state_disable_fall": ("cell_fall",),
+}
+_DISABLE_EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
+_TABLE_AXES = ("input_net_transition", "total_output_net_capacitance")
+
+
+def table_numbers(entries, where):
+    numbers = []
+    for entry in entries:
+        for item in str(_plain(entry)).split(","):
+            try:
+                number = float(item)
+            except ValueError:
+                raise KitError(f"{where}: {item.strip()!r} is not a number") from None
+            if not math.isfinite(number):
+                raise KitError(f"{where}: {item.strip()!r} is not a finite number")
+            numbers.append(number)
+    return numbers
+
+
+def one_list(group, name, where):
+    entries = group.get_attributes(name)
+    if len(entries) != 1:
+        raise KitError(f"{where}: {name} is given {len(entries)} times, expected once")
+    return entries[0] if isinstance(entries[0], list) else [entries[0]]
+
+
+def _axis(group, name, where):
+    values = table_numbers(one_list(group, name, where), f"{where} {name}")
+    if not values or any(low >= high for low, high in zip(values, values[1:])):
+        raise KitError(f"{where}: {name} does not rise strictly")
+    return values
+
+
+def _disable_table(table, templates, where, seconds, farads):
+    if len(table.args) != 1 or str(_plain(table.args[0])) not in templates:
+        raise KitError(f"{where}: table template {table.args} is not in the header")
+    template = templates[str(_plain(table.args[0]))]
+    axes = tuple(str(_plain(single(template, f"variable_{k}", f"{where} template"))) for k in (1, 2))
+    if axes != _TABLE_AXES:
+        raise KitError(f"{where}: template axes are {axes}, expected {_TABLE_AXES}")
+
+    slews, loads = _axis(table, "index_1", where), _axis(table, "index_2", where)
+    rows = one_list(table, "values", where)
+    if len(rows) != len(slews):
+        raise KitError(f"{where}: {len(rows)} rows of values for {len(slews)} slews")
+    values = []
+    for number, row in enumerate(rows, start=1):
+        row_values = table_numbers([row], f"{where} values row {number}")
+        if len(row_values) != len(loads):
+            raise KitError(f"{where}: values row {number} holds {len(row_values)} entries for {len(loads)} loads")
+        values.append([value * seconds for value in row_values])
+    return [slew * seconds for slew in slews], [load * farads for load in loads], values
+
+
+def shipped_disable(kit_name, corner_name, cell):
+    """The three_state_disable delay tables of one cell in a shipped file, as
+    {"rise": (slews in s, loads in F, delays in s), "fall": ...}, with delays by slew then load.
+
+    rise is cell_rise (0 to Z) and fall is cell_fall (1 to Z)."""
+    path = shipped_liberty(kit_name, corner_name)
+    header = parse_header(header_text(path), path.name)
+    seconds = unit_scale(header.time_unit, "s")
+    load_value, load_name = header.capacitive_load_unit
+    prefix = {"ff": 1e-15, "pf": 1e-12}.get(str(load_name).lower())
+    if prefix is None:
+        raise KitError(f"{path.name}: capacitive_load_unit {load_name!r} is not understood")
+    templates = {str(_plain(group.args[0])): group for group in header.group.get_groups("lu_table_template")
+                 if len(group.args) == 1}
+
+    group = _shipped_text(kit_name, path, [cell]).groups[cell]
+    if group is None:
+        raise KitError(f"{path.name}: no cell {cell}")
+    found = {}
+    for pin in group.get_groups("pin"):
+        for timing_group in pin.get_groups("timing"):
+            kind = timing_group.get_attributes("timing_type")
+            kind = str(_plain(kind[0])) if len(kind) == 1 else None
+            if kind not in _DISABLE_TYPES:
+                continue
+            for table_name in _DISABLE_TYPES[kind]:
+                where = f"{path.name}: {cell} pin {pin.args} {kind} {table_name}"
+                tables = timing_group.get_groups(table_name)
+                if len(tables) != 1:
+                    raise KitError(f"{where}: given {len(tables)} times, expected once")
+                edge = _DISABLE_EDGES[table_name]
+                if edge in found:
+                    raise KitError(f"{where}: a second {edge} disable table")
+                found[edge] = _disable_table(tables[0], templates, where, seconds, load_value * prefix)
+    for edge in ("rise", "fall"):
+        if edge not in found:
+            raise KitError(f"{path.name}: {cell} has no three_state_disable {edge} table")
+    return found
+
+
+# twins
+
+@lru_cache(maxsize=None)
+def _subcircuits(path, stamp):
+    with open_text(path) as stream:
+        return frozenset(re.findall(r"^\s*\.subckt\s+(\S+)", stream.read(), re.IGNORECASE | re.MULTILINE))
+
+
+def cdl_cells(kit_name):
+    path = cdl_path(kit_name)
+    status = path.stat()
+    return _subcircuits(str(path), (status.st_mtime_ns, status.st_size))
+
+
+@dataclass(frozen=True)
+class Twin:
+    kit: str
+    cell: str
+    present: bool
+    other: str
+    twin: str | None
+
+
+def twins(cells, kits=KITS):
+    """Each short cell name of each kit with its twin, the same short name in every other kit's CDL."""
+    found = {kit_name: cdl_cells(kit_name) for kit_name in kits}
+    rows = []
+    for kit_name in kits:
+        for other in kits:
+            if other == kit_name:
+                continue
+            for cell in cells:
+                twin = full_name(other, cell)
+                rows.append(Twin(kit_name, cell, full_name(kit_name, cell) in found[kit_name], other,
+                                 twin if twin in found[other] else None))
+    return rows
+
+
+def twin_table(rows):
+    """Markdown table of the twin rows, followed by a sentence naming every missing twin."""
+    lines = ["| kit | cell | in its kit | twin kit | twin |", "|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.kit} | {row.cell} | {'yes' if row.present else 'no'} | {row.other} | "
+                     f"{row.twin or 'missing'} |")
+    missing = [f"{row.kit} {row.cell} (no {full_name(row.other, row.cell)} in the {row.other} CDL)"
+               for row in rows if row.twin is None]
+    lines.append("")
+    lines.append("Missing twins: " + ", ".join(missing) + "." if missing else "Every cell has its twin.")
+    return "\n".join(lines) + "\n"

@@ -17,6 +17,9 @@ class LibertyError(ValueError):
 class StateData:
     when: str
     currents: dict[str, float]
+    # a state whose three-state output is held at each rail, {"low": {pin: A}, "high": {pin: A}}
+    holds: dict = None
+    held: str = None
 
 
 @dataclass
@@ -80,24 +83,47 @@ def _check_cell(cell):
         if key in seen:
             raise LibertyError(f"{cell.name} state {state.when} is given twice")
         seen.add(key)
-        if set(state.currents) != expected:
-            raise LibertyError(
-                f"{cell.name} state {state.when} has currents for {sorted(state.currents)}, "
-                f"expected {sorted(expected)}"
-            )
-        for source, current in state.currents.items():
-            if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current):
-                raise LibertyError(f"{cell.name} state {state.when} current {source} is {current!r}")
+        _check_currents(f"{cell.name} state {state.when}", state.currents, expected)
+        if state.holds is None and state.held is None:
+            continue
+
+        if state.held not in cell.three_state:
+            raise LibertyError(f"{cell.name} state {state.when} holds {state.held}, which is not a three-state output")
+        if not isinstance(state.holds, dict) or set(state.holds) != {"low", "high"}:
+            raise LibertyError(f"{cell.name} state {state.when} needs a low and a high hold of {state.held}")
+        for hold in ("low", "high"):
+            _check_currents(f"{cell.name} state {state.when} {hold} hold", state.holds[hold], expected | {state.held})
     if len(seen) != 2 ** len(cell.inputs):
         raise LibertyError(f"{cell.name} has {len(seen)} states, expected {2 ** len(cell.inputs)}")
+
+
+def _check_currents(where, currents, expected):
+    if set(currents) != expected:
+        raise LibertyError(f"{where} has currents for {sorted(currents)}, expected {sorted(expected)}")
+    for source, current in currents.items():
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current):
+            raise LibertyError(f"{where} current {source} is {current!r}")
+
+
+def group_power(state, vdd):
+    """Power in W of the leakage_power group of one state.
+
+    With the output held at VDD the cell draws I(Z) from the other driver and
+    dissipates VDD times I(Z), which no pg pin delivers, so the high hold adds it.
+    The low hold holds the output at 0 V, where I(Z) dissipates nothing.
+    """
+    if state.holds is None:
+        return vdd * sum(state.currents[pin] for pin in kit.SUPPLY_PINS)
+    low, high = state.holds["low"], state.holds["high"]
+    low_power = vdd * sum(low[pin] for pin in kit.SUPPLY_PINS)
+    high_power = vdd * sum(high[pin] for pin in kit.SUPPLY_PINS) + vdd * high[state.held]
+    return (low_power + high_power) / 2
 
 
 def state_power(state, inputs, vdd):
     """Power in W delivered by every source of one state."""
     levels = parse_when(state.when, inputs)
-    total = sum(vdd * state.currents[pin] for pin in kit.SUPPLY_PINS)
-    total += sum(vdd * state.currents[name] for name in inputs if levels[name])
-    return total
+    return group_power(state, vdd) + sum(vdd * state.currents[name] for name in inputs if levels[name])
 
 
 # groups
@@ -110,7 +136,7 @@ def leakage_groups(state, vdd, unit):
     drop the GIDL current that VPB carries. The split stays in leakage_current.
     """
     scale = kit.unit_scale(unit, "W")
-    power = sum(vdd * state.currents[pin] for pin in kit.SUPPLY_PINS)
+    power = group_power(state, vdd)
     # OpenSTA puts cell_leakage_power in place of a group that is not positive
     if not power > 0:
         raise LibertyError(f"state {state.when}: VPWR and VPB deliver {power:.3e} W, not a positive power")
@@ -121,25 +147,38 @@ def leakage_groups(state, vdd, unit):
     ])]
 
 
-def current_group(state, levels, flipped, unit):
-    """The leakage_current group of one state, currents positive into the cell.
+def current_group(when, currents, levels, flipped, unit):
+    """One leakage_current group, currents positive into the cell.
 
-    flipped maps each input to the state that differs from this one in that
-    input alone, which supplies the other level of its gate_leakage.
+    flipped maps each input to the currents of the state that differs from this
+    one in that input alone, which supply the other level of its gate_leakage.
     """
     scale = kit.unit_scale(unit, "A")
     groups = [
-        Group("pg_current", [pin], [Attribute("value", number(state.currents[pin] / scale))])
+        Group("pg_current", [pin], [Attribute("value", number(currents[pin] / scale))])
         for pin in kit.POWER_PINS
     ]
     for name, other in flipped.items():
-        here, there = state.currents[name] / scale, other.currents[name] / scale
+        here, there = currents[name] / scale, other[name] / scale
         low, high = (there, here) if levels[name] else (here, there)
         groups.append(Group("gate_leakage", [name], [
             Attribute("input_low_value", number(low)),
             Attribute("input_high_value", number(high)),
         ]))
-    return Group("leakage_current", [], [Attribute("when", quoted(state.when))], groups)
+    return Group("leakage_current", [], [Attribute("when", quoted(when))], groups)
+
+
+def current_groups(state, levels, flipped, unit):
+    """One group for an ordinary state, one per hold (STATE&!Z, STATE&Z) for a held one."""
+    if state.holds is None:
+        return [current_group(state.when, state.currents, levels,
+                              {name: other.currents for name, other in flipped.items()}, unit)]
+    groups = []
+    for hold, literal in (("low", "!"), ("high", "")):
+        others = {name: other.holds[hold] if other.held == state.held else other.currents
+                  for name, other in flipped.items()}
+        groups.append(current_group(f"{state.when}&{literal}{state.held}", state.holds[hold], levels, others, unit))
+    return groups
 
 
 def _pg_pin(pin):
@@ -166,13 +205,32 @@ def template_name(cell):
     return "grid_" + cell.name.split("__")[-1]
 
 
-def template_group(cell, header):
+def disable_template_name(cell):
+    return template_name(cell) + "_disable"
+
+
+def has_disable_tables(cell):
+    return has_tables(cell) and any(table.kind == "three_state_disable" for table in cell.timing.tables)
+
+
+def _slews(cell, header):
     time_scale = kit.unit_scale(header.time_unit, "s")
+    return Attribute("index_1", [quoted(", ".join(number(slew / time_scale) for slew in cell.grid.slews))])
+
+
+def template_group(cell, header):
     return Group("lu_table_template", [quoted(template_name(cell))], [
         Attribute("variable_1", quoted("input_net_transition")),
         Attribute("variable_2", quoted("total_output_net_capacitance")),
-        Attribute("index_1", [quoted(", ".join(number(slew / time_scale) for slew in cell.grid.slews))]),
+        _slews(cell, header),
         Attribute("index_2", [quoted(", ".join(number(load / load_scale(header)) for load in cell.grid.loads))]),
+    ])
+
+
+def disable_template_group(cell, header):
+    return Group("lu_table_template", [quoted(disable_template_name(cell))], [
+        Attribute("variable_1", quoted("input_net_transition")),
+        _slews(cell, header),
     ])
 
 
@@ -180,29 +238,64 @@ def _values(rows, scale):
     return Attribute("values", [quoted(", ".join(number(value / scale) for value in row)) for row in rows])
 
 
+def _disable_values(cell, table, scale):
+    if len(table.delay) != len(cell.grid.slews) or any(len(row) != 1 for row in table.delay):
+        raise LibertyError(f"{cell.name} {table.pin} to {table.output} disable {table.edge} needs one delay "
+                           f"per slew, not {table.delay!r}")
+    return Attribute("values", [quoted(", ".join(number(row[0] / scale) for row in table.delay))])
+
+
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+
+
 def timing_groups(cell, output, header):
-    """One timing group per related pin and sense, in pin order, negative_unate first."""
+    """One timing group per related pin, timing type and sense, in pin order, negative_unate first."""
     time_scale = kit.unit_scale(header.time_unit, "s")
+    for table in cell.timing.tables:
+        if table.kind not in TIMING_TYPES:
+            raise LibertyError(f"{cell.name} {table.pin} to {table.output} table is of kind {table.kind!r}")
+
     groups = []
     for pin in cell.inputs:
-        for sense in ("negative_unate", "positive_unate"):
-            tables = {table.edge: table for table in cell.timing.tables
-                      if (table.pin, table.output, table.sense) == (pin, output, sense)}
-            if not tables:
-                continue
-            tabled = []
-            for edge in ("rise", "fall"):
-                if edge in tables:
+        for kind in TIMING_TYPES:
+            for sense in ("negative_unate", "positive_unate"):
+                tables = {table.edge: table for table in cell.timing.tables
+                          if (table.pin, table.output, table.kind, table.sense) == (pin, output, kind, sense)}
+                if not tables:
+                    continue
+                tabled = []
+                for edge in ("rise", "fall"):
+                    if edge not in tables:
+                        continue
+                    # a disabled output's delay does not follow the load, and it has no transition of its
+                    # own; OpenSTA warns of a disable arc without one, so a scalar zero is written
+                    if kind == "three_state_disable":
+                        tabled.append(Group(f"cell_{edge}", [quoted(disable_template_name(cell))],
+                                            [_disable_values(cell, tables[edge], time_scale)]))
+                        tabled.append(Group(f"{edge}_transition", [quoted("scalar")],
+                                            [Attribute("values", [quoted("0")])]))
+                        continue
                     tabled.append(Group(f"cell_{edge}", [quoted(template_name(cell))],
                                         [_values(tables[edge].delay, time_scale)]))
                     tabled.append(Group(f"{edge}_transition", [quoted(template_name(cell))],
                                         [_values(tables[edge].transition, time_scale)]))
-            groups.append(Group("timing", [], [
-                Attribute("related_pin", quoted(pin)),
-                Attribute("timing_sense", quoted(sense)),
-                Attribute("timing_type", quoted("combinational")),
-            ], tabled))
+                groups.append(Group("timing", [], [
+                    Attribute("related_pin", quoted(pin)),
+                    Attribute("timing_sense", quoted(sense)),
+                    Attribute("timing_type", quoted(kind)),
+                ], tabled))
     return groups
+
+
+def _capacitance(cell, name, header):
+    edges = cell.timing.capacitance.get(name)
+    if not edges or set(edges) != {"rise", "fall"}:
+        raise LibertyError(f"{cell.name} pin {name} has no capacitance of both edges")
+    rise, fall = (number(edges[edge] / load_scale(header)) for edge in ("rise", "fall"))
+    attributes = [Attribute("capacitance", number((edges["rise"] + edges["fall"]) / 2 / load_scale(header)))]
+    if rise != fall:
+        attributes += [Attribute("rise_capacitance", rise), Attribute("fall_capacitance", fall)]
+    return attributes
 
 
 def _pin(cell, name, header):
@@ -213,17 +306,13 @@ def _pin(cell, name, header):
         attributes.append(Attribute("function", quoted(cell.functions[name])))
         if name in cell.three_state:
             attributes.append(Attribute("three_state", quoted(cell.three_state[name])))
+            if cell.timing is not None:
+                attributes += _capacitance(cell, name, header)
         if has_tables(cell):
             attributes.append(Attribute("max_capacitance", number(cell.grid.loads[-1] / load_scale(header))))
             groups = timing_groups(cell, name, header)
     elif cell.timing is not None:
-        edges = cell.timing.capacitance.get(name)
-        if not edges or set(edges) != {"rise", "fall"}:
-            raise LibertyError(f"{cell.name} pin {name} has no capacitance of both edges")
-        rise, fall = (number(edges[edge] / load_scale(header)) for edge in ("rise", "fall"))
-        attributes.append(Attribute("capacitance", number((edges["rise"] + edges["fall"]) / 2 / load_scale(header))))
-        if rise != fall:
-            attributes += [Attribute("rise_capacitance", rise), Attribute("fall_capacitance", fall)]
+        attributes += _capacitance(cell, name, header)
     attributes += [
         Attribute("related_power_pin", quoted("VPWR")),
         Attribute("related_ground_pin", quoted("VGND")),
@@ -250,7 +339,7 @@ def cell_group(cell, vdd, header):
                 other = dict(level)
                 other[name] = not other[name]
                 flipped[name] = by_levels[tuple(other.values())]
-            groups.append(current_group(state, level, flipped, header.current_unit))
+            groups += current_groups(state, level, flipped, header.current_unit)
         attributes.append(Attribute("cell_leakage_power", number(mean)))
     groups += [_pin(cell, name, header) for name in cell.inputs + cell.outputs]
     return Group("cell", [quoted(cell.name)], attributes, groups)
@@ -311,6 +400,7 @@ def library_group(kit_name, corner, header, cells):
         Attribute("temperature", number(corner.temp)),
     ])
     groups = [conditions] + [template_group(cell, header) for cell in cells if has_tables(cell)]
+    groups += [disable_template_group(cell, header) for cell in cells if has_disable_tables(cell)]
     groups += [cell_group(cell, corner.vdd, header) for cell in cells]
     return Group("library", [quoted(name)], attributes, groups)
 

@@ -38,10 +38,13 @@ def conducts(device, gate_level):
     return gate_level == (HIGH if device.polarity == "n" else LOW)
 
 
-def evaluate(cell, state):
-    """Switch-level node levels of one state: 1, 0 or None where a node floats."""
+def evaluate(cell, state, fixed=None):
+    """Switch-level node levels of one state: 1, 0 or None where a node floats.
+
+    fixed holds nodes set by another driver, such as a three-state output held at a rail."""
     known = {"VPWR": HIGH, "VGND": LOW}
     known.update(zip(state.inputs, state.levels))
+    known.update(fixed or {})
     nodes = {node for device in cell.devices for node in (device.drain, device.source)}
     solved = {}
     for _ in range(len(nodes) + 2):

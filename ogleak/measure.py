@@ -8,8 +8,9 @@ SETTLE_RELATIVE = 1e-3
 # sixteen of ngspice's 2^-56 A steps; settling changes reached 1.7e-16 A between the floor and 2.2e-13 A
 RESOLUTION = 2.0 ** -52
 
-POINT = re.compile(r"^ogleak (point|settle) (\S+) (\S+) (\d+)\s*$")
-FINISH = re.compile(r"^ogleak (finish) (\S+) (\S+) (\d+)\s*$")
+POINT = re.compile(r"^ogleak (point|settle) (\S+) (\S+) (\d+)(?: (low|high))?\s*$")
+FINISH = re.compile(r"^ogleak (finish) (\S+) (\S+) (\d+)(?: (low|high))?\s*$")
+HOLDS = ("low", "high")
 VALUE = re.compile(r"^(\S+)#branch = (\S+)\s*$")
 FAILURE = re.compile(r"error|singular matrix|timestep too small|no convergence|could not find|aborted|interrupted|"
                      r"pause requested", re.I)
@@ -38,10 +39,16 @@ class Point:
     branch: dict = field(default_factory=dict)
     # the fallback note of a finishing op that ngspice could not settle, whose first solution stands
     kept: str = None
+    # "low" or "high" for a three-state output held at that rail
+    hold: str = None
 
     @property
     def key(self):
-        return (round(self.vdd, 6), round(self.temp, 6), self.state)
+        return _key(self.vdd, self.temp, self.state, self.hold)
+
+    @property
+    def name(self):
+        return f"{self.vdd:g} V {self.temp:g} C state {self.state}" + (f" held {self.hold}" if self.hold else "")
 
     def delivered(self, source):
         """Current that a source drives into the cell, in amperes."""
@@ -52,8 +59,9 @@ def _point_after(lines, number):
     for line in lines[number:]:
         match = POINT.match(line)
         if match:
-            kind, vdd, temp, state = match.groups()
-            return f"{'settling point' if kind == 'settle' else 'point'} {vdd} V {temp} C state {state}"
+            kind, vdd, temp, state, hold = match.groups()
+            held = f" held {hold}" if hold else ""
+            return f"{'settling point' if kind == 'settle' else 'point'} {vdd} V {temp} C state {state}{held}"
     return "the end of the session"
 
 
@@ -76,7 +84,7 @@ def _values(lines, number, sources, mark):
 
 def _mark(match, line, number):
     try:
-        return float(match.group(2)), float(match.group(3)), int(match.group(4))
+        return float(match.group(2)), float(match.group(3)), int(match.group(4)), match.group(5)
     except ValueError:
         raise MeasureError(f"ngspice line {number}: garbled point line {line.strip()!r}") from None
 
@@ -88,6 +96,17 @@ def _needs_finish(point):
     if abs(own - FLOOR) <= 1e-9 * FLOOR:
         return None
     return own > FLOOR
+
+
+def sources_of(sources, hold=None):
+    """The sources printed for a point: sources is a list, or a dict by hold (None for a free output)."""
+    if isinstance(sources, dict):
+        if hold not in sources:
+            raise MeasureError(f"no sources are printed for a point held {hold}")
+        return sources[hold]
+    if hold is not None:
+        raise MeasureError(f"a point held {hold} in a session without a held output")
+    return sources
 
 
 def parse_session(text, sources, expected, settle):
@@ -120,7 +139,7 @@ def parse_session(text, sources, expected, settle):
             continue
         finish = FINISH.match(line)
         if last is not None and not finish and _needs_finish(last):
-            raise MeasureError(f"ngspice line {number}: the point {last.vdd:g} V {last.temp:g} C state {last.state} "
+            raise MeasureError(f"ngspice line {number}: the point {last.name} "
                                f"lies above the floor and has no finish")
         if line.strip() == "ogleak done":
             done = True
@@ -133,8 +152,8 @@ def parse_session(text, sources, expected, settle):
             if last is None or _key(*_mark(finish, line, number)) != last.key:
                 raise MeasureError(f"ngspice line {number}: finish mark {line.strip()!r} follows no such point")
             if _needs_finish(last) is False:
-                raise MeasureError(f"ngspice line {number}: the point {last.vdd:g} V {last.temp:g} C state "
-                                   f"{last.state} lies below the floor and has a finish")
+                raise MeasureError(f"ngspice line {number}: the point {last.name} "
+                                   f"lies below the floor and has a finish")
             fallback = None
             while number < len(lines) and not VALUE.match(lines[number]):
                 if FAILURE.search(lines[number]) or lines[number].startswith("ogleak"):
@@ -142,7 +161,7 @@ def parse_session(text, sources, expected, settle):
                 if FALLBACK.search(lines[number]):
                     fallback = fallback or lines[number].strip()
                 number += 1
-            branch, number = _values(lines, number, sources, line)
+            branch, number = _values(lines, number, sources_of(sources, last.hold), line)
             if fallback:
                 last.kept = fallback
             else:
@@ -151,8 +170,9 @@ def parse_session(text, sources, expected, settle):
             continue
         if not match:
             raise MeasureError(f"ngspice line {number}: garbled point line {line.strip()!r}")
-        point = Point(*_mark(match, line, number))
-        point.branch, number = _values(lines, number, sources, line)
+        vdd, temp, state, hold = _mark(match, line, number)
+        point = Point(vdd, temp, state, hold=hold)
+        point.branch, number = _values(lines, number, sources_of(sources, point.hold), line)
         (points if match.group(1) == "point" else repeats).append(point)
         last = point
     if not done:
@@ -165,17 +185,18 @@ def parse_session(text, sources, expected, settle):
     return points, repeats
 
 
-def _key(vdd, temp, state):
-    return (round(vdd, 6), round(temp, 6), state)
+def _key(vdd, temp, state, hold=None):
+    key = (round(vdd, 6), round(temp, 6), state)
+    return key if hold is None else key + (hold,)
 
 
 def kirchhoff(point, sources):
-    currents = [point.branch[source] for source in sources]
+    currents = [point.branch[source] for source in sources_of(sources, point.hold)]
     residual = abs(sum(currents))
     bound = KIRCHHOFF_RELATIVE * max(abs(value) for value in currents) + FLOOR
     if residual > bound:
         raise MeasureError(f"Kirchhoff residual {residual:.3e} A exceeds {bound:.3e} A "
-                           f"at {point.vdd} V {point.temp} C state {point.state}")
+                           f"at {point.name}")
     return residual
 
 
@@ -189,14 +210,15 @@ def settling(points, repeats, settle, sources):
     worst = 0.0
     for index, repeat in zip(settle, repeats):
         first = points[index]
-        own = max(abs(first.branch[source]) for source in sources)
+        printed = sources_of(sources, first.hold)
+        own = max(abs(first.branch[source]) for source in printed)
         absolute = FLOOR if own <= FLOOR else min(FLOOR, SETTLE_RELATIVE * own + RESOLUTION)
-        for source in sources:
+        for source in printed:
             change = abs(repeat.branch[source] - first.branch[source])
             bound = SETTLE_RELATIVE * abs(first.branch[source]) + absolute
             if change > bound:
                 raise MeasureError(f"{source} moves by {change:.3e} A at abstol=1e-17 (bound {bound:.3e} A) "
-                                   f"at {first.vdd} V {first.temp} C state {first.state}")
+                                   f"at {first.name}")
             worst = max(worst, change)
     return worst
 
@@ -216,12 +238,14 @@ def _last_step(line, window):
         return False
 
 
-def parse_edge(lines, sent=(), window=None):
-    """Delay, transition and charge printed by one transient block of the session.
+def parse_edge(lines, sent=(), window=None, names=EDGE_VALUES):
+    """The values that one transient block of the session prints, by the names of its template.
 
     In pipe mode ngspice echoes each command after its prompt; such a line is passed over
     only when it repeats a command of sent exactly. window is the (stop, step) of the
-    transient."""
+    transient, and names must hold reached."""
+    if "reached" not in names:
+        raise MeasureError(f"the values {', '.join(names)} leave out reached, so the end cannot be checked")
     values = {}
     commands = {command.strip() for command in sent}
     ended = False
@@ -239,14 +263,14 @@ def parse_edge(lines, sent=(), window=None):
         if EDGE_FAILURE.search(line) or FALLBACK.search(line):
             raise MeasureError(f"ngspice: {line.strip()}")
         match = EDGE_VALUE.match(line.strip())
-        if match and match.group(1) in EDGE_VALUES:
+        if match and match.group(1) in names:
             if match.group(1) in values:
                 raise MeasureError(f"{match.group(1)} is printed twice")
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise MeasureError(f"garbled value {line.strip()!r}") from None
-    missing = [name for name in EDGE_VALUES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"no {' or '.join(missing)} line")
     for name, value in values.items():

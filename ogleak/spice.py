@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import time
 from dataclasses import dataclass
-from functools import lru_cache
+from functools import cached_property, lru_cache
 from pathlib import Path
 
 from ogleak import kit, logic, measure, timing
@@ -28,8 +28,30 @@ class SpiceError(Exception):
     pass
 
 
-def source_name(pin):
-    return "v" + pin.lower()
+HOLD = "hold_"
+
+
+def source_name(pin, hold=False):
+    return ("v" + HOLD if hold else "v") + pin.lower()
+
+
+def node_name(pin, hold=False):
+    return HOLD + pin if hold else pin
+
+
+def held_output(cell):
+    """The three-state output of a cell, which the deck holds at each rail where it floats, or None."""
+    _, three_state = logic.functions(cell)
+    if len(three_state) > 1:
+        raise SpiceError(f"{cell.name} has {len(three_state)} three-state outputs, and the deck holds one")
+    return next(iter(three_state), None)
+
+
+def point_items(cell, held, vdd, temp, state):
+    """(vdd, temp, state index) of a state, or one item per hold where the held output floats."""
+    if held is not None and logic.outputs(cell, state)[held] is logic.FLOAT:
+        return [(vdd, temp, state.index, hold) for hold in measure.HOLDS]
+    return [(vdd, temp, state.index)]
 
 
 class _CellSources:
@@ -40,6 +62,21 @@ class _CellSources:
     @property
     def sources(self):
         return [source_name(pin) for pin in tuple(kit.POWER_PINS) + tuple(self.cell.inputs)]
+
+    @cached_property
+    def held(self):
+        return held_output(self.cell)
+
+    @property
+    def hold_sources(self):
+        return [source_name(pin, hold=True) for pin in tuple(kit.POWER_PINS) + tuple(self.cell.inputs) + (self.held,)]
+
+    @property
+    def printed(self):
+        """The sources printed at each point, by hold."""
+        if self.held is None:
+            return self.sources
+        return {None: self.sources, **{hold: self.hold_sources for hold in measure.HOLDS}}
 
 
 @dataclass(frozen=True)
@@ -58,10 +95,10 @@ class Session(_CellSources):
     models: tuple = ()
     pins_only: tuple = ()
 
-    @property
+    @cached_property
     def points(self):
-        return [(vdd, temp, state.index) for vdd in self.supplies for temp in self.temperatures
-                for state in self.states]
+        return [item for vdd in self.supplies for temp in self.temperatures for state in self.states
+                for item in point_items(self.cell, self.held, vdd, temp, state)]
 
     @property
     def settle(self):
@@ -96,23 +133,31 @@ def _number(value):
     return f"{value:g}"
 
 
-def device_path(device):
+def device_path(device, hold=False):
     """The BSIM4 instance inside the kit's device subcircuit, as alter names it."""
-    return f"m.xdut.x{device.name[1:].lower()}.m{device.model.lower()}"
+    return f"m.{'xhold' if hold else 'xdut'}.x{device.name[1:].lower()}.m{device.model.lower()}"
 
 
-def device_starts(cell, state, vdd=None, floating=0.5):
+def device_starts(cell, state, vdd=None, floating=0.5, hold=None):
     """alter lines that start every device of one state from its switch-level node levels.
 
     Without them Newton can cycle on a node that floats between off devices, where only
     the junctions' gmin holds it, and ngspice falls back to gmin stepping or a transient
     op. A floating node starts at the share floating of the supply. vdd None writes the
-    loop's $vdd and $half, which serve the share 0.5 alone."""
+    loop's $vdd and $half, which serve the share 0.5 alone. hold "low" or "high" starts the
+    devices of the hold instance, whose three-state output sits at that rail."""
     if vdd is None and floating != 0.5:
         raise SpiceError(f"a floating start at {floating} of the supply needs a numeric supply")
     shares = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
     shares.update({pin: 1.0 if level else 0.0 for pin, level in zip(state.inputs, state.levels)})
-    for node, level in logic.evaluate(cell, state).items():
+    fixed = {}
+    if hold is not None:
+        held = held_output(cell)
+        if held is None:
+            raise SpiceError(f"{cell.name} has no three-state output to hold {hold}")
+        fixed[held] = logic.HIGH if hold == "high" else logic.LOW
+        shares[held] = float(fixed[held])
+    for node, level in logic.evaluate(cell, state, fixed).items():
         shares[node] = floating if level is None else float(level)
 
     def text(share):
@@ -125,11 +170,12 @@ def device_starts(cell, state, vdd=None, floating=0.5):
     lines = []
     for device in cell.devices:
         values = [shares[node] - shares[device.source] for node in (device.drain, device.gate, device.bulk)]
-        lines.append(f"alter {device_path(device)} ic = [ {' '.join(text(value) for value in values)} ]")
+        started = " ".join(text(value) for value in values)
+        lines.append(f"alter {device_path(device, hold is not None)} ic = [ {started} ]")
     return lines
 
 
-def device_finish(cell, sources, mark):
+def device_finish(cell, sources, mark, hold=False):
     """Lines that, where the point just solved and printed carries a current above the floor,
     start every device from that solution, solve it once more at the default vntol and print
     it again after the mark line.
@@ -147,10 +193,10 @@ def device_finish(cell, sources, mark):
     for number, device in enumerate(cell.devices):
         # BSIM4 keeps its terminal voltages multiplied by the type, while ic takes them as they are
         sign = "-" if device.polarity == "p" else ""
-        path = device_path(device)
+        path = device_path(device, hold)
         lines += [f"  let ogleak_{part}{number} = {sign}@{path}[v{part}]" for part in ("ds", "gs", "bs")]
     for number, device in enumerate(cell.devices):
-        lines.append(f"  alter {device_path(device)} ic = [ $&ogleak_ds{number} $&ogleak_gs{number} "
+        lines.append(f"  alter {device_path(device, hold)} ic = [ $&ogleak_ds{number} $&ogleak_gs{number} "
                      f"$&ogleak_bs{number} ]")
     printed = "print " + " ".join(f"{source}#branch" for source in sources)
     # a failed source stepping leaves its state behind and spoils every later point, so a finish, whose
@@ -160,7 +206,10 @@ def device_finish(cell, sources, mark):
 
 
 def device_resets(cell):
-    return [f"alter {device_path(device)} ic = [ 0 0 0 ]" for device in cell.devices]
+    lines = [f"alter {device_path(device)} ic = [ 0 0 0 ]" for device in cell.devices]
+    if held_output(cell) is not None:
+        lines += [f"alter {device_path(device, True)} ic = [ 0 0 0 ]" for device in cell.devices]
+    return lines
 
 
 # the settling sample starts a floating node elsewhere, so that a point where the voltage
@@ -168,15 +217,68 @@ def device_resets(cell):
 SETTLE_FLOATING = 0.75
 
 
-def _one_point(session, vdd, temp, state, mark, floating=0.5):
-    printed = "print " + " ".join(f"{source}#branch" for source in session.sources)
-    lines = [f"alter vvpwr dc={_number(vdd)}", f"alter vvpb dc={_number(vdd)}", f"option temp={float(temp):.4f}"]
-    lines += [f"alter {source_name(pin)} dc={_number(vdd) if state.level(pin) else 0}"
-              for pin in session.cell.inputs]
-    lines += device_starts(session.cell, state, vdd, floating)
-    where = f"{_number(vdd)} {_number(temp)} {state.index}"
-    lines += ["op", f'echo "ogleak {mark} {where}"', printed]
-    return lines + device_finish(session.cell, session.sources, f'echo "ogleak finish {where}"')
+def _split(item):
+    """(vdd, temp, state index, hold) of a point item, hold None for a free output."""
+    vdd, temp, index, *rest = item
+    return vdd, temp, index, rest[0] if rest else None
+
+
+def parked_state(cell, held):
+    """The state in which an instance that is not measured waits: its output driven low, so that
+    no node of it floats and, on the hold instance, the driver agrees with the hold at 0 V."""
+    for state in logic.states(cell):
+        if logic.outputs(cell, state)[held] == logic.LOW:
+            return state
+    raise SpiceError(f"{cell.name} never drives {held} low")
+
+
+def supply_lines(session, supply):
+    lines = [f"alter vvpwr dc={supply}", f"alter vvpb dc={supply}"]
+    if session.held is not None:
+        lines += [f"alter {source_name('VPWR', True)} dc={supply}", f"alter {source_name('VPB', True)} dc={supply}"]
+    return lines
+
+
+def state_lines(session, state, hold=None, vdd=None, floating=0.5):
+    """alter lines that set one state on the instance it is measured on, with its device starts;
+    the other instance of a three-state cell waits in its parked state."""
+    cell, held = session.cell, session.held
+    supply = "$vdd" if vdd is None else _number(vdd)
+
+    def inputs(chosen, on_hold):
+        return [f"alter {source_name(pin, on_hold)} dc={supply if chosen.level(pin) else 0}" for pin in cell.inputs]
+
+    lines = inputs(state, hold is not None)
+    if held is not None:
+        parked = parked_state(cell, held)
+        if hold is None:
+            lines += inputs(parked, True) + [f"alter {source_name(held, True)} dc=0"]
+        else:
+            lines += [f"alter {source_name(held, True)} dc={supply if hold == 'high' else 0}"] + inputs(parked, False)
+    return lines + device_starts(cell, state, vdd, floating, hold)
+
+
+def _one_point(session, vdd, temp, state, mark, floating=0.5, hold=None):
+    printed = measure.sources_of(session.printed, hold)
+    lines = supply_lines(session, _number(vdd)) + [f"option temp={float(temp):.4f}"]
+    lines += state_lines(session, state, hold, vdd, floating)
+    where = f"{_number(vdd)} {_number(temp)} {state.index}" + (f" {hold}" if hold else "")
+    lines += ["op", f'echo "ogleak {mark} {where}"', "print " + " ".join(f"{source}#branch" for source in printed)]
+    return lines + device_finish(session.cell, printed, f'echo "ogleak finish {where}"', hold is not None)
+
+
+def hold_lines(session):
+    """The hold instance of a three-state cell and its own sources."""
+    cell = session.cell
+    first_supply = session.points[0][0]
+    ports = " ".join(node_name(pin, True) for pin in cell.ports)
+    lines = [f"xhold {ports} {cell.name}"]
+    for pin in kit.POWER_PINS:
+        level = first_supply if pin in kit.SUPPLY_PINS else 0
+        lines.append(f"{source_name(pin, True)} {node_name(pin, True)} 0 {_number(level)}")
+    for pin in tuple(cell.inputs) + (session.held,):
+        lines.append(f"{source_name(pin, True)} {node_name(pin, True)} 0 dc 0 pwl(0 0 1 0)")
+    return lines
 
 
 def render(session):
@@ -192,12 +294,18 @@ def render(session):
         if len(cell.outputs) != 1:
             raise SpiceError(f"{cell.name} has {len(cell.outputs)} outputs, and the session deck loads one")
         sources.append(f"c_load {cell.outputs[0]} 0 1e-15")
+        if session.held is not None:
+            # release at 0 leaves the preset carrying exactly nothing, so the operating points never see it
+            sources += ["vpreset preset 0 dc 0 pwl(0 0 1 0)", "vrelease release 0 dc 0 pwl(0 0 1 0)",
+                        f"bpreset {session.held} preset i = v({session.held}, preset) * v(release)"]
         if session.timed:
             corners = " ".join(f"{_number(vdd)}V/{_number(temp)}C" for vdd, temp in session.timed)
             if session.pins_only:
                 corners += " and pins alone at " + " ".join(f"{_number(vdd)}V/{_number(temp)}C"
                                                             for vdd, temp in session.pins_only)
             sources.insert(0, f"* timed at {corners} with {session.thresholds}")
+    if session.held is not None:
+        sources += hold_lines(session)
     fields = {
         "CELL": cell.name,
         "PROCESS": session.process,
@@ -211,27 +319,31 @@ def render(session):
     if isinstance(session, PointSession):
         template = (DECKS / "points.sp").read_text()
         chosen = []
-        for vdd, temp, index in session.points:
-            chosen += _one_point(session, vdd, temp, session.states[index], "point", session.floating)
+        for item in session.points:
+            vdd, temp, index, hold = _split(item)
+            chosen += _one_point(session, vdd, temp, session.states[index], "point", session.floating, hold)
         fields.update(GMIN=f"{session.gmin:g}", POINTS="\n".join(chosen))
     else:
         template = (DECKS / "leakage.sp").read_text()
-        printed = "print " + " ".join(f"{source}#branch" for source in session.sources)
         states = []
         for state in session.states:
-            states += [f"    alter {source_name(pin)} dc={'$vdd' if state.level(pin) else 0}"
-                       for pin in cell.inputs]
-            states += ["    " + line for line in device_starts(cell, state)]
-            states += ["    op", f'    echo "ogleak point $vdd $celsius {state.index}"', "    " + printed]
-            states += ["    " + line for line in device_finish(cell, session.sources,
-                                                                f'echo "ogleak finish $vdd $celsius {state.index}"')]
+            for item in point_items(cell, session.held, 0, 0, state):
+                hold = _split(item)[3]
+                printed = measure.sources_of(session.printed, hold)
+                where = f"$vdd $celsius {state.index}" + (f" {hold}" if hold else "")
+                states += ["    " + line for line in state_lines(session, state, hold)]
+                states += ["    op", f'    echo "ogleak point {where}"',
+                           "    print " + " ".join(f"{source}#branch" for source in printed)]
+                states += ["    " + line for line in device_finish(cell, printed, f'echo "ogleak finish {where}"',
+                                                                    hold is not None)]
         settle = []
         for index in session.settle:
-            vdd, temp, state_index = session.points[index]
-            settle += _one_point(session, vdd, temp, session.states[state_index], "settle", SETTLE_FLOATING)
+            vdd, temp, state_index, hold = _split(session.points[index])
+            settle += _one_point(session, vdd, temp, session.states[state_index], "settle", SETTLE_FLOATING, hold)
         fields.update(
             GMIN=f"{SESSION_GMIN:g}",
             SUPPLIES=" ".join(_number(vdd) for vdd in session.supplies),
+            SUPPLY="\n".join("  " + line for line in supply_lines(session, "$vdd")),
             TEMPERATURES=" ".join(_number(temp) for temp in session.temperatures),
             STATES="\n".join(states),
             SETTLE="\n".join(settle),
@@ -325,7 +437,7 @@ def rules_digest():
     """Hash of the code that runs ngspice and judges its log, so that a cached session
     passed under older rules is run and judged again."""
     digest = hashlib.sha256()
-    for module in (measure.__file__, __file__, timing.__file__, logic.__file__, DECKS / "edge.sp"):
+    for module in (measure.__file__, __file__, timing.__file__, logic.__file__, *sorted(DECKS.glob("*.sp"))):
         digest.update(Path(module).read_bytes())
     return digest.hexdigest()
 
@@ -485,18 +597,36 @@ class Pipe:
 
 
 def _edge_runner(pipe, session):
-    sources = {pin: source_name(pin) for pin in session.cell.inputs}
-    output = session.cell.outputs[0]
+    cell = session.cell
+    sources = {pin: source_name(pin) for pin in cell.inputs}
+    output = cell.outputs[0]
+    holds = hold_nodes = preset = None
+    parked = {}
+    if session.held is not None:
+        pins = (*cell.inputs, session.held)
+        holds = {pin: source_name(pin, True) for pin in pins}
+        hold_nodes = {pin: node_name(pin, True) for pin in pins}
+        preset = ("vpreset", "vrelease")
+        state = parked_state(cell, session.held)
+        parked = {on_hold: [(source_name(pin, not on_hold), state.level(pin)) for pin in cell.inputs]
+                  for on_hold in (False, True)}
+        parked[False].append((source_name(session.held, True), 0))
 
     def run(transient):
-        lines = [f"alter vvpwr dc={_number(transient.vdd)}", f"alter vvpb dc={_number(transient.vdd)}",
-                 f"option temp={float(transient.temp):.4f}"]
-        lines += timing.commands(transient, session.thresholds, sources, session.cell.inputs, output)
+        vdd = transient.vdd
+        lines = supply_lines(session, _number(vdd)) + [f"option temp={float(transient.temp):.4f}"]
+        # the instance not measured waits with its output driven, since a pwl left from an earlier
+        # transient could leave it disabled and its output floating while the transient starts
+        for source, level in parked.get(transient.case.kind in timing.ON_HOLD, []):
+            value = _number(vdd if level else 0)
+            lines.append(f"alter @{source}[pwl] = [ 0 {value} 1 {value} ]")
+        lines += timing.commands(transient, session.thresholds, sources, cell.inputs, output, holds, hold_nodes, preset)
+        names = timing.TEMPLATES[transient.case.kind][1]
         try:
-            values = measure.parse_edge(pipe.send(lines), lines, (transient.stop, transient.step))
+            values = measure.parse_edge(pipe.send(lines), lines, (transient.stop, transient.step), names)
         except measure.MeasureError as error:
             raise timing.ArcFailure(str(error)) from None
-        return timing.Measured(values["delay"], values["transition"], values["charge"])
+        return timing.judge(transient, values)
 
     return run
 
@@ -504,18 +634,18 @@ def _edge_runner(pipe, session):
 def _judge(session, log, folder):
     deck_name = f"{session.cell.name} {session.process} deck {Path(folder) / 'deck.sp'}"
     try:
-        points, repeats = measure.parse_session(log, session.sources, session.points, session.settle)
+        points, repeats = measure.parse_session(log, session.printed, session.points, session.settle)
         for point in points + repeats:
-            measure.kirchhoff(point, session.sources)
-        measure.settling(points, repeats, session.settle, session.sources)
+            measure.kirchhoff(point, session.printed)
+        measure.settling(points, repeats, session.settle, session.printed)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{deck_name}: {error}") from None
     return points
 
 
 def _body(points):
-    return {"points": [[p.vdd, p.temp, p.state, p.branch] for p in points], "ngspice": ngspice_version(),
-            "kept": [[p.vdd, p.temp, p.state, p.kept] for p in points if p.kept]}
+    return {"points": [[p.vdd, p.temp, p.state, p.branch, p.hold] for p in points], "ngspice": ngspice_version(),
+            "kept": [[p.vdd, p.temp, p.state, p.kept, p.hold] for p in points if p.kept]}
 
 
 def run_session(session, deck, folder):
@@ -573,12 +703,14 @@ def simulate(session, cache, folder):
         if body.pop("cacheable", True):
             cache.put(key, body)
         ran = True
-    points = [measure.Point(vdd, temp, state, dict(branch)) for vdd, temp, state, branch in body["points"]]
+    points = [measure.Point(vdd, temp, state, dict(branch), hold=hold)
+              for vdd, temp, state, branch, hold in body["points"]]
     kept = body.get("kept", [])
     if kept:
-        vdd, temp, state, note = kept[0]
+        vdd, temp, state, note, hold = kept[0]
+        first = measure.Point(vdd, temp, state, hold=hold).name
         notes.append(f"{len(kept)} points above the floor keep their solution at vntol {START_VNTOL:g}, because "
-                     f"ngspice falls back at vntol {FINISH_VNTOL:g} (first {vdd:g} V {temp:g} C state {state}: {note})")
+                     f"ngspice falls back at vntol {FINISH_VNTOL:g} (first {first}: {note})")
     if [point.key for point in points] != [measure._key(*item) for item in session.points]:
         raise SpiceError(f"cache entry {key} does not match the session of {session.cell.name}")
     cell_timing = None

@@ -18,8 +18,8 @@ CAPACITANCE_SLEW = 100e-12
 # between-point error, and how far the grid may grow to meet it
 ERROR_RELATIVE = 0.05
 ERROR_ABSOLUTE = 2e-12
-MOST_POINTS = 13
-MOST_ROUNDS = 3
+MOST_POINTS = 17
+MOST_ROUNDS = 4
 
 # transient window and step
 TAIL = 2.0
@@ -30,6 +30,27 @@ MOST_STEPS = 20000
 FIRST_GUESS = 100e-12
 RETRIES = 3
 RETRY_STRETCH = 3.0
+
+# three-state transients
+PRESET_MARGIN = 0.1
+RELEASE_HOLD = 0.05
+RELEASE_END = 0.10
+DISABLED_SHARE = 0.1
+
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+# charge of a three-state output with its driver off, never a table
+HOLD = "hold"
+ON_HOLD = (DISABLE, HOLD)
+
+# template and printed values of each kind of transient
+TEMPLATES = {
+    COMBINATIONAL: ("edge.sp", ("delay", "transition", "charge", "reached")),
+    ENABLE: ("enable.sp", ("delay", "transition", "charge", "start", "reached")),
+    DISABLE: ("disable.sp", ("delay", "transition", "charge", "enabled", "reached")),
+    HOLD: ("hold.sp", ("charge", "reached")),
+}
 
 
 class TimingError(Exception):
@@ -76,11 +97,18 @@ class Case:
     side: tuple
     output: str
     output_edge: str
+    kind: str = COMBINATIONAL
 
     @property
     def name(self):
         held = " ".join(f"{pin}={level}" for pin, level in self.side)
-        return f"{self.pin} {self.edge} to {self.output} {self.output_edge}" + (f" ({held})" if held else "")
+        if self.kind == HOLD:
+            text = f"{self.output} {self.edge} with its driver off"
+        else:
+            text = f"{self.pin} {self.edge} to {self.output} {self.output_edge}"
+            if self.kind != COMBINATIONAL:
+                text += f" {self.kind}"
+        return text + (f" ({held})" if held else "")
 
 
 def other(edge):
@@ -88,7 +116,11 @@ def other(edge):
 
 
 def cases(cell):
-    """Every input edge that moves an output, at every side state that lets it."""
+    """Every input edge that moves an output, at every side state that lets it.
+
+    An edge that takes an output from high impedance to a level enables it, and the opposite
+    edge at the same side state disables it. A disable case's output_edge follows Liberty:
+    "rise" leaves 0 for high impedance and "fall" leaves 1."""
     found = []
     inputs = tuple(cell.inputs)
     for output in cell.outputs:
@@ -102,11 +134,32 @@ def cases(cell):
                 low = logic.outputs(cell, logic.State(0, tuple(levels.get(name, 0) for name in inputs), inputs))
                 levels[pin] = 1
                 high = logic.outputs(cell, logic.State(0, tuple(levels[name] for name in inputs), inputs))
-                if logic.FLOAT in (low[output], high[output]) or low[output] == high[output]:
+                if low[output] == high[output]:
                     continue
-                rising_output = "rise" if high[output] == logic.HIGH else "fall"
-                found.append(Case(pin, "rise", side, output, rising_output))
-                found.append(Case(pin, "fall", side, output, other(rising_output)))
+                if logic.FLOAT not in (low[output], high[output]):
+                    rising_output = "rise" if high[output] == logic.HIGH else "fall"
+                    found.append(Case(pin, "rise", side, output, rising_output))
+                    found.append(Case(pin, "fall", side, output, other(rising_output)))
+                    continue
+                driven = high[output] if low[output] is logic.FLOAT else low[output]
+                enabling = "rise" if low[output] is logic.FLOAT else "fall"
+                level_edge = "rise" if driven == logic.HIGH else "fall"
+                pair = {enabling: Case(pin, enabling, side, output, level_edge, ENABLE),
+                        other(enabling): Case(pin, other(enabling), side, output, other(level_edge), DISABLE)}
+                found += [pair["rise"], pair["fall"]]
+    return found
+
+
+def hold_cases(cell):
+    """Charge transients of every three-state output, both edges at each input state that leaves
+    it floating."""
+    found = []
+    for output in cell.outputs:
+        for state in logic.states(cell):
+            if logic.outputs(cell, state)[output] is not logic.FLOAT:
+                continue
+            side = tuple(zip(state.inputs, state.levels))
+            found += [Case(output, edge, side, output, edge, HOLD) for edge in ("rise", "fall")]
     return found
 
 
@@ -131,6 +184,15 @@ def interpolate(index_1, index_2, values, x, y):
     low = values[i][j] * (1 - ty) + values[i][j + 1] * ty
     high = values[i + 1][j] * (1 - ty) + values[i + 1][j + 1] * ty
     return low * (1 - tx) + high * tx
+
+
+def interpolate_slew(index, values, x):
+    """Linear value of a one-column table at slew x, inside its index."""
+    if not index[0] <= x <= index[-1]:
+        raise TimingError(f"{x:g} lies outside the index {index[0]:g} to {index[-1]:g}")
+    k = next((k for k in range(len(index) - 1) if x <= index[k + 1]), len(index) - 2)
+    share = (x - index[k]) / (index[k + 1] - index[k])
+    return values[k][0] * (1 - share) + values[k + 1][0] * share
 
 
 def allowance(value):
@@ -170,18 +232,32 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def commands(transient, thresholds, sources, inputs, output):
-    """Control lines of one transient, from the deck template."""
+def _flat(source, level):
+    return f"alter @{source}[pwl] = [ 0 {_number(level)} 1 {_number(level)} ]"
+
+
+def commands(transient, thresholds, sources, inputs, output, holds=None, hold_nodes=None, preset=None):
+    """Control lines of one transient, from the template of its kind.
+
+    sources names the input sources of the free instance. A disable or hold transient runs on
+    the hold instance, whose sources and nodes holds and hold_nodes give by pin (the output's
+    among them), and an enable transient needs the (preset, release) sources of the output."""
     case, vdd = transient.case, transient.vdd
+    if case.kind not in TEMPLATES:
+        raise TimingError(f"{case.name}: no template for a {case.kind} transient")
+    template = TEMPLATES[case.kind][0]
+    on_hold = case.kind in ON_HOLD
+    if on_hold and not (holds and hold_nodes):
+        raise TimingError(f"{case.name}: a {case.kind} transient needs the hold instance's sources and nodes")
+    if case.kind == ENABLE and not preset:
+        raise TimingError(f"{case.name}: an enable transient needs the preset sources of {output}")
+    driven = holds if on_hold else sources
+    nodes = hold_nodes if on_hold else {pin: pin for pin in (*inputs, output)}
+
     ramp = thresholds.ramp(transient.slew, case.edge)
     start, end = (0.0, vdd) if case.edge == "rise" else (vdd, 0.0)
     held = dict(case.side)
-    sides = []
-    for name in inputs:
-        if name == case.pin:
-            continue
-        level = vdd if held[name] else 0.0
-        sides.append(f"alter @{sources[name]}[pwl] = [ 0 {_number(level)} 1 {_number(level)} ]")
+    sides = [_flat(driven[name], vdd if held[name] else 0.0) for name in inputs if name != case.pin]
     crossing = thresholds.input_rise if case.edge == "rise" else thresholds.input_fall
     arrival = thresholds.output_rise if case.output_edge == "rise" else thresholds.output_fall
     if case.output_edge == "rise":
@@ -189,7 +265,7 @@ def commands(transient, thresholds, sources, inputs, output):
     else:
         first, second = thresholds.upper_fall, thresholds.lower_fall
     fields = {
-        "source": sources[case.pin],
+        "source": driven[case.pin],
         "ramp": f"0 {_number(start)} {_number(ramp)} {_number(end)}",
         "sides": "\n".join(sides),
         "load": _number(transient.load),
@@ -197,8 +273,8 @@ def commands(transient, thresholds, sources, inputs, output):
         "step": f"{transient.step:.12g}",
         "stop": f"{transient.stop:.12g}",
         "ramp_end": f"{ramp:.12g}",
-        "input": case.pin,
-        "output": output,
+        "input": nodes[case.pin],
+        "output": nodes[output],
         "input_level": _number(crossing * vdd),
         "output_level": _number(arrival * vdd),
         "first_level": _number(first * vdd),
@@ -206,12 +282,41 @@ def commands(transient, thresholds, sources, inputs, output):
         "input_edge": case.edge,
         "output_edge": case.output_edge,
     }
-    text = (DECKS / "edge.sp").read_text()
+    if case.kind == ENABLE:
+        level = 0.0 if case.output_edge == "rise" else vdd
+        fields.update(preset=preset[0], release=preset[1], preset_level=_number(level),
+                      release_ramp=f"0 1 {_number(RELEASE_HOLD * ramp)} 1 {_number(RELEASE_END * ramp)} 0",
+                      release_end=f"{RELEASE_END * ramp:.12g}")
+    if case.kind == DISABLE:
+        fields.update(output_source=holds[output], half=_number(vdd / 2), share=_number(DISABLED_SHARE),
+                      upper=_number(1 - DISABLED_SHARE))
+
+    text = (DECKS / template).read_text()
     for name, value in fields.items():
         text = text.replace("{" + name + "}", value)
     if "{" in text:
-        raise TimingError(f"edge template leaves a field unfilled: {text[text.index('{'):][:40]!r}")
+        raise TimingError(f"{template} leaves a field unfilled: {text[text.index('{'):][:40]!r}")
     return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def judge(transient, values):
+    """Measured of one transient from the values its template printed, or ArcFailure where an
+    enable starts away from its rail or a disable's driver current has the wrong sign."""
+    case, vdd = transient.case, transient.vdd
+    if case.kind == ENABLE:
+        rail = 0.0 if case.output_edge == "rise" else vdd
+        if not abs(values["start"] - rail) <= PRESET_MARGIN * vdd:
+            raise ArcFailure(f"an enable that starts at the wrong rail fails: {case.output} starts at "
+                             f"{values['start']:.4g} V, more than {PRESET_MARGIN:.0%} of {vdd:g} V from {rail:g} V")
+    if case.kind == DISABLE:
+        # a driver that holds 1 pushes current into the held output, and one that holds 0 draws it
+        sign = 1.0 if case.output_edge == "fall" else -1.0
+        if not sign * values["enabled"] > 0:
+            raise ArcFailure(f"the enabled driver current {values['enabled']:.4g} A into {case.output} does "
+                             f"not have the sign of a driven {1 if sign > 0 else 0}")
+    if case.kind == HOLD:
+        return Measured(0.0, 0.0, values["charge"])
+    return Measured(values["delay"], values["transition"], values["charge"])
 
 
 @dataclass
@@ -222,7 +327,9 @@ class Grid:
 
 @dataclass
 class Table:
-    """One output edge of one related pin and sense, each entry the largest over its side states."""
+    """One output edge of one related pin and sense, each entry the largest over its side states.
+
+    A three_state_disable table holds one delay per slew ([[d] for each slew]) and no transition."""
     pin: str
     output: str
     edge: str
@@ -230,6 +337,11 @@ class Table:
     delay: list
     transition: list
     cases: list
+    kind: str = COMBINATIONAL
+
+    @property
+    def key(self):
+        return self.pin, self.output, self.sense, self.edge, self.kind
 
 
 @dataclass
@@ -254,7 +366,7 @@ class CellTiming:
         return {
             "grid": [self.grid.slews, self.grid.loads],
             "corners": [{"vdd": corner.vdd, "temp": corner.temp, "capacitance": corner.capacitance,
-                         "tables": [[t.pin, t.output, t.edge, t.sense, t.delay, t.transition, t.cases]
+                         "tables": [[t.pin, t.output, t.edge, t.sense, t.delay, t.transition, t.cases, t.kind]
                                     for t in corner.tables]}
                         for corner in self.corners],
             "failures": self.failures, "transients": self.transients, "retries": self.retries,
@@ -300,9 +412,15 @@ class Runner:
         near = self.done.get((case, vdd, temp), {})
         if not near:
             return FIRST_GUESS, FIRST_GUESS
-        (near_slew, near_load), value = min(near.items(), key=lambda item: abs(math.log(item[0][0] / slew))
-                                            + abs(math.log(item[0][1] / load)))
-        scale = max(1.0, load / near_load)
+
+        # a transient without a load (disable and hold) is measured at load 0
+        def distance(item):
+            (near_slew, near_load), _ = item
+            apart = abs(math.log(near_slew / slew))
+            return apart + abs(math.log(near_load / load)) if near_load > 0 and load > 0 else apart
+
+        (near_slew, near_load), value = min(near.items(), key=distance)
+        scale = max(1.0, load / near_load) if near_load > 0 else 1.0
         longer = max(0.0, self.thresholds.ramp(slew, case.edge) - self.thresholds.ramp(near_slew, case.edge))
         return abs(value.delay) * scale + longer, value.transition * scale
 
@@ -346,25 +464,34 @@ def entry(runner, members, vdd, temp, slew, load):
 
 def table_values(runner, grouped, vdd, temp, slews, loads):
     tables = []
-    for (pin, output, sense_name, edge), members in grouped.items():
+    for (pin, output, sense_name, edge, kind), members in grouped.items():
         delay, transition = [], []
         for slew in slews:
+            if kind == DISABLE:
+                delay.append([entry(runner, members, vdd, temp, slew, 0.0)[0]])
+                continue
             values = [entry(runner, members, vdd, temp, slew, load) for load in loads]
             delay.append([value[0] for value in values])
             transition.append([value[1] for value in values])
-        tables.append(Table(pin, output, edge, sense_name, delay, transition, [case.name for case in members]))
+        tables.append(Table(pin, output, edge, sense_name, delay, transition, [case.name for case in members], kind))
     return tables
 
 
+def sense(case):
+    if case.kind == COMBINATIONAL:
+        return "positive_unate" if case.edge == case.output_edge else "negative_unate"
+    return "positive_unate" if case.edge == "rise" else "negative_unate"
+
+
 def group(all_cases):
-    """Cases by related pin, output, sense and output edge.
+    """Cases by related pin, output, sense, output edge and kind.
 
     A pin whose side states give both senses (mux2i_1 pin S) gets a table set for each sense, so
-    that no entry switches between side states of opposite sense where their delays cross."""
+    that no entry switches between side states of opposite sense where their delays cross. A
+    three-state arc is positive_unate when its pin rises and negative_unate when it falls."""
     grouped = {}
     for case in all_cases:
-        sense_name = "positive_unate" if case.edge == case.output_edge else "negative_unate"
-        grouped.setdefault((case.pin, case.output, sense_name, case.output_edge), []).append(case)
+        grouped.setdefault((case.pin, case.output, sense(case), case.output_edge, case.kind), []).append(case)
     return grouped
 
 
@@ -372,7 +499,7 @@ def choose_loads(runner, all_cases, vdd, temp):
     """Loads from the lightest to the one at which the weakest edge's written transition reaches
     TOP_TRANSITION, from two probe loads on a straight line."""
     tops = []
-    for case in all_cases:
+    for case in (case for case in all_cases if case.kind in (COMBINATIONAL, ENABLE)):
         light, heavy = (runner.measure(case, vdd, temp, PROBE_SLEW, load) for load in PROBE_LOADS)
         slope = (heavy.transition - light.transition) / (PROBE_LOADS[1] - PROBE_LOADS[0])
         if not slope > 0:
@@ -390,8 +517,15 @@ def _errors(runner, grouped, tables, vdd, temp, grid, slew, load):
     """Share of the allowance by which each table misses ngspice at one point, worst first."""
     found = []
     for table in tables:
-        delay, transition = entry(runner, grouped[table.pin, table.output, table.sense, table.edge],
-                                  vdd, temp, slew, load)
+        members = grouped[table.key]
+        if table.kind == DISABLE:
+            delay, _ = entry(runner, members, vdd, temp, slew, 0.0)
+            estimate = interpolate_slew(grid.slews, table.delay, slew)
+            found.append((abs(estimate - delay) / allowance(delay),
+                          f"{table.pin} to {table.output} {table.edge} ({table.sense}) {table.kind} delay at slew "
+                          f"{slew:.4g} s: table {estimate:.4e} s, ngspice {delay:.4e} s"))
+            continue
+        delay, transition = entry(runner, members, vdd, temp, slew, load)
         for kind, values, actual in (("delay", table.delay, delay), ("transition", table.transition, transition)):
             estimate = interpolate(grid.slews, grid.loads, values, slew, load)
             found.append((abs(estimate - actual) / allowance(actual),
@@ -453,10 +587,13 @@ def refine(runner, grouped, vdd, temp, grid):
 
 
 def capacitance(runner, all_cases, vdd, temp, load):
-    """Charge over swing of every input, per edge, the largest over the pin's side states."""
+    """Charge over swing of every pin, per edge, the largest over the pin's side states.
+
+    A disable case gives its pin's edge on the hold instance, and a hold case the three-state
+    output's own edge with its driver off, both without a load."""
     result = {}
     for case in all_cases:
-        measured = runner.measure(case, vdd, temp, CAPACITANCE_SLEW, load)
+        measured = runner.measure(case, vdd, temp, CAPACITANCE_SLEW, 0.0 if case.kind in ON_HOLD else load)
         # charge is the integral of the source's branch current, which flows out of the pin
         value = -measured.charge / vdd if case.edge == "rise" else measured.charge / vdd
         if not value > 0:
@@ -473,6 +610,7 @@ def characterise(cell, corners, run, thresholds, pins_only=()):
     if not all_cases:
         raise TimingError(f"{cell.name} has no input edge that moves an output")
     grouped = group(all_cases)
+    charged = all_cases + hold_cases(cell)
     runner = Runner(run, thresholds)
     failures = []
     vdd, temp = corners[0]
@@ -488,7 +626,7 @@ def characterise(cell, corners, run, thresholds, pins_only=()):
         corner = CornerTiming(vdd, temp)
         try:
             corner.tables = table_values(runner, grouped, vdd, temp, grid.slews, grid.loads)
-            corner.capacitance = capacitance(runner, all_cases, vdd, temp, grid.loads[0])
+            corner.capacitance = capacitance(runner, charged, vdd, temp, grid.loads[0])
         except ArcFailure as failure:
             failures.append(f"{vdd:g} V {temp:g} C: {failure}")
             continue
@@ -496,7 +634,7 @@ def characterise(cell, corners, run, thresholds, pins_only=()):
     for vdd, temp in pins_only:
         corner = CornerTiming(vdd, temp)
         try:
-            corner.capacitance = capacitance(runner, all_cases, vdd, temp, grid.loads[0])
+            corner.capacitance = capacitance(runner, charged, vdd, temp, grid.loads[0])
         except ArcFailure as failure:
             failures.append(f"{vdd:g} V {temp:g} C: {failure}")
             continue

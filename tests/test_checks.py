@@ -259,3 +259,189 @@ def test_row_without_a_judged_state_fails():
     assert len(failures) == 1 and "hdll nand2_1 tt_n40C_1v80 !A&!B" in failures[0]
     assert checks.unbacked_rows(listed, judged, ("hd",), ("nand3_1", "nand2_1"), {"tt_n40C_1v80"}) == []
     assert checks.unbacked_rows(listed, set(), *both[:2], {"tt_025C_1v80"}) == []
+
+
+# held three-state output
+
+def balanced(currents):
+    currents["VNB"] = -sum(currents.values())
+    return currents
+
+
+def einvp(scale=1.0, outputs=("Z",)):
+    """Enabled states draw from VPWR; with TE low Z is held at 0 V (I(Z) out of the cell) and at VDD (into it)."""
+    states = []
+    for index, (a, enabled) in enumerate([(False, False), (False, True), (True, False), (True, True)]):
+        when = ("A" if a else "!A") + "&" + ("TE" if enabled else "!TE")
+        factor = (1 + 0.1 * index) * scale
+        gates = {"A": 3e-17 if a else -3e-17, "TE": 7e-17 if enabled else -7e-17}
+        if enabled:
+            states.append(StateData(when, balanced(dict(gates, VPWR=90e-12 * factor, VPB=4e-12 * scale,
+                                                        VGND=-70e-12 * factor))))
+            continue
+        low = balanced(dict(gates, VPWR=60e-12 * factor, VPB=3e-12 * scale, VGND=-8e-12 * scale, Z=-50e-12 * factor))
+        high = balanced(dict(gates, VPWR=20e-12 * factor, VPB=2e-12 * scale, VGND=-55e-12 * scale, Z=40e-12 * factor))
+        mean = {pin: (low[pin] + high[pin]) / 2 for pin in list(kit.POWER_PINS) + ["A", "TE"]}
+        states.append(StateData(when, mean, {"low": low, "high": high}, "Z"))
+    functions = {"Z": "(!A)", "Y": "(A)"}
+    return CellData("case_einvp", 6.25, ["A", "TE"], list(outputs), {name: functions[name] for name in outputs},
+                    {"Z": "(!TE)"}, states)
+
+
+def shifted(cell, when, hold, pin, factor=1.0, offset=0.0):
+    """A copy of the cell data with one current of one hold changed."""
+    copied = CellData(cell.name, cell.area, cell.inputs, cell.outputs, cell.functions, cell.three_state, [])
+    for state in cell.states:
+        holds = None if state.holds is None else {name: dict(currents) for name, currents in state.holds.items()}
+        if state.when == when:
+            holds[hold][pin] = holds[hold][pin] * factor + offset
+        copied.states.append(StateData(state.when, dict(state.currents), holds, state.held))
+    return copied
+
+
+def leakage_current_text(text, when):
+    start = text.index(f'    leakage_current () {{\n      when : "{when}";')
+    end = text.index("\n    }\n", start) + len("\n    }\n")
+    return start, end
+
+
+def test_held_cell_passes(tmp_path):
+    cell = einvp()
+    report = checks.readback(written(tmp_path, cell), [cell], CORNER.vdd)
+    assert report.failures == []
+    # enabled states: the group, four pg pins, two levels of two inputs; held states: the group and per hold
+    # four pg pins, two levels of two inputs and I(Z); then the cell mean
+    assert report.compared == 2 * (1 + 4 + 4) + 2 * (1 + 2 * (4 + 4 + 1)) + 1
+
+
+def group_value(path, when):
+    text = path.read_text()
+    group = text.index(f'when : "{when}";')
+    value = re.search(r"value : (\S+);", text[group:])
+    return text, group, value
+
+
+def write_group(path, when, watts):
+    text, group, value = group_value(path, when)
+    path.write_text(text[:group] + text[group:].replace(value.group(0), f"value : {watts / 1e-9:.8g};", 1))
+
+
+@pytest.mark.parametrize("share, passes", [(0.5e-7, True), (2e-7, False), (-0.5e-7, True), (-2e-7, False)])
+def test_held_power_just_past_the_printed_digits_fails(tmp_path, share, passes):
+    cell = einvp()
+    path = written(tmp_path, cell)
+    _, _, value = group_value(path, "A&!TE")
+    write_group(path, "A&!TE", float(value.group(1)) * 1e-9 * (1 + share))
+    failures = checks.readback(path, [cell], CORNER.vdd).failures
+    assert [line.split(":")[0] for line in failures] == ([] if passes else ["case_einvp A&!TE power with Z held"])
+
+
+def faulty_groups(state, vdd):
+    """Groups that a wrong writer could make of a held state."""
+    low, high = state.holds["low"], state.holds["high"]
+    supplied = {hold: vdd * (currents["VPWR"] + currents["VPB"]) for hold, currents in state.holds.items()}
+    right = (supplied["low"] + supplied["high"] + vdd * high["Z"]) / 2
+    return {"without VDD times I(Z)": (supplied["low"] + supplied["high"]) / 2,
+            "the low hold's I(Z)": (supplied["low"] + supplied["high"] + vdd * low["Z"]) / 2,
+            "doubled": 2 * right}
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.001])
+@pytest.mark.parametrize("fault", ["without VDD times I(Z)", "the low hold's I(Z)", "doubled"])
+def test_writer_fault_of_a_held_group_fails_at_any_size(tmp_path, scale, fault):
+    # at 0.001 the whole group lies near 0.1 pW, far below the 1 pA floor of the three-state bound
+    cell = einvp(scale=scale)
+    path = written(tmp_path, cell)
+    state = next(state for state in cell.states if state.when == "A&!TE")
+    write_group(path, "A&!TE", faulty_groups(state, CORNER.vdd)[fault])
+    failures = checks.readback(path, [cell], CORNER.vdd).failures
+    assert [line.split(":")[0] for line in failures] == ["case_einvp A&!TE power with Z held"]
+
+
+def recovered_bound(cell, when, hold):
+    state = next(state for state in cell.states if state.when == when)
+    session = state.holds[hold]
+    terms = [session[pin] for pin in list(kit.POWER_PINS) + ["A", "TE"]]
+    return checks._recovered_bound(session, terms)
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.001])
+@pytest.mark.parametrize("hold", ["low", "high"])
+@pytest.mark.parametrize("share, passes", [(0.9, True), (1.1, False), (-0.9, True), (-1.1, False)])
+def test_output_current_just_past_its_bound_fails(tmp_path, scale, hold, share, passes):
+    cell = einvp(scale=scale)
+    path = written(tmp_path, cell)
+    bound = recovered_bound(cell, "A&!TE", hold)
+    assert bound < 0.05 * abs(cell.states[2].holds[hold]["Z"]) or bound < 1e-12
+    failures = checks.readback(path, [shifted(cell, "A&!TE", hold, "Z", offset=share * bound)], CORNER.vdd).failures
+    items = [line.split(":")[0] for line in failures]
+    assert (f"case_einvp A&!TE {hold} hold Z current" in items) is not passes
+    # the high hold's I(Z) is part of the group, which the printed digits hold far tighter
+    others = ["case_einvp A&!TE power with Z held", "case_einvp cell_leakage_power"] if hold == "high" else []
+    assert [item for item in items if "Z current" not in item] == others
+
+
+def test_worst_held_current_in_either_order(tmp_path):
+    cell = einvp()
+    path = written(tmp_path, cell)
+    held, other = recovered_bound(cell, "A&!TE", "low"), recovered_bound(cell, "!A&!TE", "low")
+    first = shifted(shifted(cell, "A&!TE", "low", "Z", offset=0.3 * held), "!A&!TE", "low", "Z", offset=0.6 * other)
+    second = shifted(shifted(cell, "A&!TE", "low", "Z", offset=0.6 * held), "!A&!TE", "low", "Z", offset=0.3 * other)
+    worst_first = checks.readback(path, [first], CORNER.vdd)
+    worst_second = checks.readback(path, [second], CORNER.vdd)
+    assert worst_first.failures == worst_second.failures == []
+    assert worst_first.worst_item == "case_einvp !A&!TE low hold Z current"
+    assert worst_second.worst_item == "case_einvp A&!TE low hold Z current"
+
+
+def test_missing_hold_group_fails(tmp_path):
+    cell = einvp()
+    path = written(tmp_path, cell)
+    text = path.read_text()
+    start, end = leakage_current_text(text, "A&!TE&Z")
+    path.write_text(text[:start] + text[end:])
+    failures = checks.readback(path, [cell], CORNER.vdd).failures
+    assert failures == ["case_einvp A&!TE: no leakage_current with Z held high"]
+
+
+def test_doubled_hold_group_fails(tmp_path):
+    cell = einvp()
+    path = written(tmp_path, cell)
+    text = path.read_text()
+    start, end = leakage_current_text(text, "!A&!TE&!Z")
+    path.write_text(text[:end] + text[start:end] + text[end:])
+    with pytest.raises(checks.CheckError, match="!A&!TE&!Z: given twice"):
+        checks.read_library(path)
+
+    path.write_text(text[:end] + text[start:end].replace('"!A&!TE&!Z"', '"!TE&!Z&!A"') + text[end:])
+    failures = checks.readback(path, [cell], CORNER.vdd).failures
+    assert failures[0] == "case_einvp: when '!TE&!A' appears twice"
+
+
+def test_hold_of_another_output_fails(tmp_path):
+    cell = einvp(outputs=("Z", "Y"))
+    path = written(tmp_path, cell)
+    assert not checks.readback(path, [cell], CORNER.vdd).failures
+    path.write_text(path.read_text().replace('when : "A&!TE&Z";', 'when : "A&!TE&Y";'))
+    assert checks.readback(path, [cell], CORNER.vdd).failures == [
+        "case_einvp A&!TE: leakage_current 'A&!TE&Y' holds Y, not Z",
+        "case_einvp A&!TE: no leakage_current with Z held high"]
+
+
+def test_hold_of_an_enabled_state_fails(tmp_path):
+    cell = einvp()
+    path = written(tmp_path, cell)
+    path.write_text(path.read_text().replace('when : "A&TE";\n      pg_current', 'when : "A&TE&Z";\n      pg_current'))
+    failures = checks.readback(path, [cell], CORNER.vdd).failures
+    assert failures[0] == "case_einvp A&TE: leakage_current 'A&TE&Z' holds an output in a state that is not held"
+    assert "case_einvp A&TE: no pg_current for VPWR" in failures
+
+
+def test_garbled_hold_value_raises(tmp_path):
+    path = written(tmp_path, einvp())
+    text = path.read_text()
+    start, end = leakage_current_text(text, "!A&!TE&Z")
+    value = re.search(r"value : (\S+);", text[start:end]).group(0)
+    path.write_text(text[:start] + text[start:end].replace(value, 'value : "lots";', 1) + text[end:])
+    with pytest.raises(checks.CheckError, match="!A&!TE&Z VPWR: value is 'lots', not a number"):
+        checks.readback(path, [einvp()], CORNER.vdd)

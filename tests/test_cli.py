@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ogleak import cli, corners, flow
+from ogleak import cli, corners, flow, liberty
 
 CASES = Path(__file__).parent / "cases" / "cli"
 
@@ -216,3 +216,32 @@ def test_lib_refuses_an_output_folder_it_cannot_write_before_simulating(monkeypa
                      "--out", str(taken / "out")])
     assert code == 2
     assert f"output folder {taken / 'out'} cannot be written" in one_line(capsys)
+
+
+def test_summary_gives_the_current_of_z_at_both_holds():
+    holds = {"low": {"VPWR": 4e-11, "VGND": -1e-12, "VPB": 2e-11, "VNB": -1e-12, "A": 0.0, "TE": 0.0, "Z": -5e-11},
+             "high": {"VPWR": 1e-11, "VGND": -4e-11, "VPB": 0.0, "VNB": -2e-12, "A": 0.0, "TE": 0.0, "Z": 3e-11}}
+    currents = {pin: (holds["low"][pin] + holds["high"][pin]) / 2 for pin in ("VPWR", "VGND", "VPB", "VNB", "A", "TE")}
+    held = liberty.StateData("A&!TE", currents, holds=holds, held="Z")
+    free = liberty.StateData("A&TE", dict(currents))
+    cell = liberty.CellData("sky130_fd_sc_hd__einvp_1", 6.256, ["A", "TE"], ["Z"], {"Z": "(!A)"}, {"Z": "(!TE)"},
+                            [held, free])
+    outcome = flow.Outcome()
+    signed = corners.Corner("tt", 1.8, 125)
+    outcome.libraries = [("hd", signed, None, [cell]), ("hd", corners.Corner("tt", 1.8, 100), None, [cell])]
+    lines = cli.held_lines(outcome)
+    # (1.8 * 6e-11 + 1.8 * 1e-11 + 1.8 * 3e-11) / 2 = 9e-11 W, the low hold's Z left out
+    assert lines[-1] == ("| hd | tt_125C_1v80 | einvp_1 | A&!TE | -5.0000e-11 A | 3.0000e-11 A | 5.4000e-11 W | "
+                         "9.0000e-11 W |")
+    # tt_100C_1v80 is a proof corner, not a signed-off one
+    assert len(lines) == 4
+
+
+def test_summary_gives_the_disable_checks():
+    outcome = flow.Outcome()
+    outcome.disable_rows = [("hd", "tt_025C_1v80", "einvp_1", "fall", 2.74e-10, 1.6670e-10, 1.6690e-10, 0.024),
+                            ("hd", "tt_025C_1v80", "einvp_1", "kit", 0.416, 0.215, None, 0.218)]
+    lines = cli.disable_lines(outcome)
+    assert "| hd | tt_025C_1v80 | einvp_1 | fall | 274 ps | 166.700 ps | 166.900 ps | 0.024 |" in lines
+    assert "| hd | tt_025C_1v80 | einvp_1 | 21.8% | 41.6% | 21.5% |" in lines
+    assert cli.disable_lines(flow.Outcome()) == []

@@ -254,3 +254,111 @@ def test_gate_leakage_of_a_zero_current_reads_0(tmp_path):
     assert not re.search(r"[:,\"]\s*-0(?![.\de])", text)
     written = checks.read_library(tmp_path / "case.lib")["case_inv"]
     assert written.states[0].gate["A"] == {"low": 0.0, "high": pytest.approx(8e-17)}
+
+
+# held three-state output
+
+def balanced(currents):
+    """VNB takes what the others leave, so that Kirchhoff's law holds exactly."""
+    currents["VNB"] = -sum(currents.values())
+    return currents
+
+
+def held_einvp():
+    states = []
+    for index, (a, enabled) in enumerate(itertools.product((False, True), repeat=2)):
+        when = ("A" if a else "!A") + "&" + ("TE" if enabled else "!TE")
+        factor = 1 + 0.1 * index
+        gates = {"A": (index + 1) * 1e-17 if a else -(index + 1) * 1e-17,
+                 "TE": (index + 5) * 1e-17 if enabled else -(index + 5) * 1e-17}
+        if enabled:
+            states.append(StateData(when, balanced(dict(gates, VPWR=90e-12 * factor, VPB=4e-12, VGND=-70e-12))))
+            continue
+        low = balanced(dict(gates, VPWR=60e-12 * factor, VPB=3e-12, VGND=-8e-12, Z=-50e-12 * factor))
+        high = balanced({"A": 2 * gates["A"], "TE": 2 * gates["TE"], "VPWR": 20e-12 * factor, "VPB": 2e-12,
+                         "VGND": -55e-12, "Z": 40e-12 * factor})
+        mean = {pin: (low[pin] + high[pin]) / 2 for pin in list(kit.POWER_PINS) + ["A", "TE"]}
+        states.append(StateData(when, mean, {"low": low, "high": high}, "Z"))
+    return CellData("case_einvp", 6.25, ["A", "TE"], ["Z"], {"Z": "(!A)"}, {"Z": "(!TE)"}, states)
+
+
+def leakage_current_groups(library, cell_name):
+    return {group["when"].value: group for group in library.get_group("cell", cell_name).get_groups("leakage_current")}
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_group_power_adds_the_high_hold_output_alone(swapped):
+    first = {"VPWR": 30e-12, "VPB": 2e-12, "VGND": -25e-12, "VNB": -1e-12, "A": 0.0, "Z": -6e-12}
+    second = {"VPWR": 10e-12, "VPB": 1e-12, "VGND": -48e-12, "VNB": -3e-12, "A": 0.0, "Z": 40e-12}
+    low, high = (second, first) if swapped else (first, second)
+    state = StateData("A", {}, {"low": low, "high": high}, "Z")
+    # 1.8 V times the mean of 32 pA and 11 pA + 40 pA, or of 11 pA and 32 pA - 6 pA
+    assert liberty.group_power(state, 1.8) == pytest.approx(3.33e-11 if swapped else 7.47e-11, rel=1e-12, abs=0)
+
+
+def test_held_states_write_a_group_per_hold(tmp_path):
+    cell = held_einvp()
+    library = parsed(write(tmp_path, corner=corners.Corner("tt", 1.5, 25), cells=[cell]))
+    states = {state.when: state for state in cell.states}
+    groups = leakage_current_groups(library, "case_einvp")
+    assert list(groups) == ["!A&!TE&!Z", "!A&!TE&Z", "!A&TE", "A&!TE&!Z", "A&!TE&Z", "A&TE"]
+
+    # in uA, the case header's unit
+    held = groups["A&!TE&Z"]
+    high = states["A&!TE"].holds["high"]
+    for pin in kit.POWER_PINS:
+        assert held.get_group("pg_current", pin)["value"] == pytest.approx(high[pin] / 1e-6, rel=1e-7, abs=0)
+    gate = held.get_group("gate_leakage", "A")
+    assert (gate["input_low_value"], gate["input_high_value"]) == pytest.approx(
+        (states["!A&!TE"].holds["high"]["A"] / 1e-6, high["A"] / 1e-6), rel=1e-7, abs=0)
+    gate = held.get_group("gate_leakage", "TE")
+    assert (gate["input_low_value"], gate["input_high_value"]) == pytest.approx(
+        (high["TE"] / 1e-6, states["A&TE"].currents["TE"] / 1e-6), rel=1e-7, abs=0)
+    gate = groups["!A&!TE&!Z"].get_group("gate_leakage", "A")
+    assert gate["input_high_value"] == pytest.approx(states["A&!TE"].holds["low"]["A"] / 1e-6, rel=1e-7, abs=0)
+
+    # an enabled state takes the mean of a held neighbour
+    gate = groups["A&TE"].get_group("gate_leakage", "TE")
+    assert gate["input_low_value"] == pytest.approx(states["A&!TE"].currents["TE"] / 1e-6, rel=1e-7, abs=0)
+
+    powers = {group["when"].value: group["value"]
+              for group in library.get_group("cell", "case_einvp").get_groups("leakage_power")}
+    low = states["A&!TE"].holds["low"]
+    by_hand = 1.5 * (low["VPWR"] + low["VPB"] + high["VPWR"] + high["VPB"] + high["Z"]) / 2
+    assert powers["A&!TE"] == pytest.approx(by_hand / 1e-12, rel=1e-7, abs=0)
+    mean = sum(liberty.state_power(state, cell.inputs, 1.5) for state in cell.states) / 4
+    assert library.get_group("cell", "case_einvp")["cell_leakage_power"] == pytest.approx(mean / 1e-12, rel=1e-7, abs=0)
+
+
+def broken_holds():
+    def changed(change):
+        cell = held_einvp()
+        change(cell.states[2])
+        return cell
+
+    def without(hold, pin):
+        return lambda state: state.holds[hold].pop(pin)
+
+    def only_low(state):
+        del state.holds["high"]
+
+    def held_input(state):
+        state.held = "A"
+
+    inverter = held_einvp()
+    inverter.three_state = {}
+    return {
+        "low hold without VPB": (changed(without("low", "VPB")), "A&!TE low hold has currents for"),
+        "high hold without TE": (changed(without("high", "TE")), "A&!TE high hold has currents for"),
+        "high hold without Z": (changed(without("high", "Z")), "A&!TE high hold has currents for"),
+        "one hold": (changed(only_low), "needs a low and a high hold"),
+        "input held": (changed(held_input), "holds A, which is not a three-state output"),
+        "output not three-state": (inverter, "holds Z, which is not a three-state output"),
+    }
+
+
+@pytest.mark.parametrize("case", list(broken_holds()))
+def test_bad_hold_raises(tmp_path, case):
+    cell, message = broken_holds()[case]
+    with pytest.raises(liberty.LibertyError, match=message):
+        write(tmp_path, cells=[cell])

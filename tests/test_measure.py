@@ -233,3 +233,68 @@ def test_finish_is_optional_where_the_printed_current_is_the_floor():
     at_floor = FINISHED.replace("vvpwr#branch = -4.00000000000e-16", "vvpwr#branch = -1.00000000000e-15", 1)
     points, _ = parse(at_floor)
     assert points[1].branch["vvpwr"] == -1e-15
+
+
+# held three-state output
+
+HELD_LOG = (Path(__file__).parent / "cases" / "measure" / "held.txt").read_text()
+FREE = ["vvpwr", "vvgnd", "vvpb", "vvnb", "va", "vte"]
+HELD = ["vhold_vpwr", "vhold_vgnd", "vhold_vpb", "vhold_vnb", "vhold_a", "vhold_te", "vhold_z"]
+PRINTED = {None: FREE, "low": HELD, "high": HELD}
+HELD_EXPECTED = [(1.8, 125, 0, "low"), (1.8, 125, 0, "high"), (1.8, 125, 1)]
+
+
+def parse_held(text):
+    return measure.parse_session(text, PRINTED, HELD_EXPECTED, [])
+
+
+def test_held_points_carry_their_hold_and_the_current_of_z():
+    points, _ = parse_held(HELD_LOG)
+    assert [point.key for point in points] == [(1.8, 125, 0, "low"), (1.8, 125, 0, "high"), (1.8, 125, 1)]
+    low, high, free = points
+    assert low.delivered("vhold_z") == pytest.approx(-4.9805e-11, rel=1e-12)
+    assert high.delivered("vhold_z") == pytest.approx(3.4754e-11, rel=1e-12)
+    assert free.hold is None and "vhold_z" not in free.branch
+    for point in points:
+        measure.kirchhoff(point, PRINTED)
+
+
+def test_held_point_printed_with_the_free_sources_fails():
+    text = HELD_LOG.replace("ogleak point 1.8 125 1\n", "ogleak point 1.8 125 1 low\n", 1)
+    with pytest.raises(measure.MeasureError, match="expected vhold_vpwr"):
+        parse_held(text)
+
+
+def test_missing_hold_fails():
+    start = HELD_LOG.index("ogleak point 1.8 125 0 high")
+    end = HELD_LOG.index("ogleak point 1.8 125 1\n")
+    with pytest.raises(measure.MeasureError, match="2 points, 3 expected"):
+        parse_held(HELD_LOG[:start] + HELD_LOG[end:])
+
+
+def test_finish_of_the_other_hold_fails():
+    text = HELD_LOG.replace("ogleak finish 1.8 125 0 high", "ogleak finish 1.8 125 0 low", 1)
+    with pytest.raises(measure.MeasureError, match="follows no such point"):
+        parse_held(text)
+
+
+@pytest.mark.parametrize("mark", ["ogleak point 1.8 125 0 middle", "ogleak point 1.8 125 0 low high"])
+def test_garbled_hold_fails(mark):
+    with pytest.raises(measure.MeasureError, match="garbled point"):
+        parse_held(HELD_LOG.replace("ogleak point 1.8 125 0 high", mark, 1))
+
+
+def test_held_point_in_a_session_without_a_held_output_fails():
+    with pytest.raises(measure.MeasureError, match="without a held output"):
+        measure.parse_session(HELD_LOG, FREE, HELD_EXPECTED, [])
+
+
+def test_kirchhoff_of_a_held_point_takes_in_the_current_of_z():
+    points, _ = parse_held(HELD_LOG)
+    high = points[1]
+    del high.branch["vhold_z"]
+    with pytest.raises(KeyError):
+        measure.kirchhoff(high, PRINTED)
+    high.branch["vhold_z"] = 0.0
+    with pytest.raises(measure.MeasureError, match="Kirchhoff residual"):
+        measure.kirchhoff(high, PRINTED)

@@ -73,3 +73,18 @@ def test_report_of_a_run_that_compared_nothing(tmp_path):
     assert "## Histogram" not in text
     assert f"- {failure.text}" in text
     assert not stale.exists()
+
+
+def test_report_lists_every_twin_and_names_a_missing_one(tmp_path):
+    rows = kit.twins(("inv_1", "madeup_1"))
+    items = [comparison("tt_025C_1v80", {"inv_1": 0.7})]
+    text = report.kit_leakage(items, [], DETAILS, tmp_path / "kit.md", twins=rows).read_text()
+    assert "## Twins" in text
+    assert "| hd | inv_1 | yes | hdll | sky130_fd_sc_hdll__inv_1 |" in text
+    assert "| hdll | inv_1 | yes | hd | sky130_fd_sc_hd__inv_1 |" in text
+    assert "| hd | madeup_1 | no | hdll | missing |" in text
+    assert ("Missing twins: hd madeup_1 (no sky130_fd_sc_hdll__madeup_1 in the hdll CDL), hdll madeup_1 "
+            "(no sky130_fd_sc_hd__madeup_1 in the hd CDL).") in text
+
+    # a run given no twins writes no such section
+    assert "## Twins" not in report.kit_leakage(items, [], DETAILS, tmp_path / "none.md").read_text()

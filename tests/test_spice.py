@@ -5,10 +5,15 @@ from types import SimpleNamespace
 import pytest
 
 from ogleak import kit, measure, spice
+from ogleak.netlist import Device
 
 CASES = Path(__file__).parent / "cases" / "spice"
 INVERTER = SimpleNamespace(name="test_inv", ports=("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
-                           inputs=("A",), outputs=("Y",), devices=())
+                           inputs=("A",), outputs=("Y",),
+                           devices=(Device("XN", "Y", "A", "VGND", "VNB", "sky130_fd_pr__nfet_01v8", 0.65, 0.15, 1,
+                                           None, None, None, 1),
+                                    Device("XP", "Y", "A", "VPWR", "VPB", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 1,
+                                           None, None, None, 2)))
 
 
 def session(netlist):
@@ -85,7 +90,7 @@ def test_chosen_points_deck(netlist):
     assert ".option gmin=1e-17 abstol=1e-16" in deck and ".lib" in deck and " ss\n" in deck
     assert 'echo "ogleak point 1.6 -40 1"' in deck and 'echo "ogleak point 1.8 125 0"' in deck
     assert "option temp=-40.0000" in deck and "alter va dc=1.6" in deck and "alter va dc=0" in deck
-    assert "settle" not in deck and "foreach" not in deck and "@" not in deck
+    assert "settle" not in deck and "foreach" not in deck and not spice.FIELD.search(deck)
 
 
 def test_fallback_is_named_by_its_point(tmp_path):

@@ -55,7 +55,7 @@ def test_inverter_cases():
     found = timing.cases(INV)
     assert [(c.pin, c.edge, c.output, c.output_edge, c.side) for c in found] == [
         ("A", "rise", "Y", "fall", ()), ("A", "fall", "Y", "rise", ())]
-    assert {sense for _, _, sense, _ in timing.group(found)} == {"negative_unate"}
+    assert {key[2] for key in timing.group(found)} == {"negative_unate"}
 
 
 def test_nand2_side_state_of_a_is_b_high():
@@ -73,17 +73,18 @@ def test_mux_select_gives_both_senses():
     grouped = timing.group(found)
     assert {key: [(case.edge, case.side) for case in members] for key, members in grouped.items()
             if key[0] == "S"} == {
-        ("S", "Y", "negative_unate", "fall"): [("rise", (("A0", 0), ("A1", 1)))],
-        ("S", "Y", "negative_unate", "rise"): [("fall", (("A0", 0), ("A1", 1)))],
-        ("S", "Y", "positive_unate", "rise"): [("rise", (("A0", 1), ("A1", 0)))],
-        ("S", "Y", "positive_unate", "fall"): [("fall", (("A0", 1), ("A1", 0)))]}
-    assert {sense for pin, _, sense, _ in grouped if pin == "A0"} == {"negative_unate"}
+        ("S", "Y", "negative_unate", "fall", "combinational"): [("rise", (("A0", 0), ("A1", 1)))],
+        ("S", "Y", "negative_unate", "rise", "combinational"): [("fall", (("A0", 0), ("A1", 1)))],
+        ("S", "Y", "positive_unate", "rise", "combinational"): [("rise", (("A0", 1), ("A1", 0)))],
+        ("S", "Y", "positive_unate", "fall", "combinational"): [("fall", (("A0", 1), ("A1", 0)))]}
+    assert {key[2] for key in grouped if key[0] == "A0"} == {"negative_unate"}
 
 
 def test_buffer_is_positive_unate():
     found = timing.cases(kit_cell("buf_1"))
     assert {(case.edge, case.output_edge) for case in found} == {("rise", "rise"), ("fall", "fall")}
-    assert set(timing.group(found)) == {("A", "X", "positive_unate", "rise"), ("A", "X", "positive_unate", "fall")}
+    assert set(timing.group(found)) == {("A", "X", "positive_unate", "rise", "combinational"),
+                                        ("A", "X", "positive_unate", "fall", "combinational")}
 
 
 # slowest

@@ -393,3 +393,264 @@ def test_timed_cell_without_tables_is_left_out(run):
     flow.write_libraries(plan, cells, outcome, PROVENANCE)
     assert outcome.failures == ["hd tt_025C_1v80 buf_1: left out, its session gave no tables"]
     assert cell_names(partial) == ["sky130_fd_sc_hd__inv_1"] and not path.exists()
+
+
+# three-state output
+
+DISABLE = {"rise": [[12e-12], [13e-12], [15e-12]], "fall": [[95e-12], [96e-12], [99e-12]]}
+ENABLE = {name: table(600e-12 + 100e-12 * number) for number, name in enumerate(TABLES)}
+EINVP_CAPACITANCE = {"A": {"rise": 2.5e-15, "fall": 2.3e-15}, "TE": {"rise": 2.6e-15, "fall": 2.5e-15},
+                     "Z": {"rise": 1.9e-15, "fall": 2.0e-15}}
+
+
+def three_state_tables(disable=DISABLE):
+    made = corner_timing("Z").tables
+    made += [timing.Table("TE", "Z", edge, "positive_unate", ENABLE[f"cell_{edge}"], ENABLE[f"{edge}_transition"],
+                          [f"TE {edge}"], kind="three_state_enable") for edge in ("rise", "fall")]
+    made += [timing.Table("TE", "Z", edge, "negative_unate", disable[edge], [], [f"TE {edge}"],
+                          kind="three_state_disable") for edge in ("rise", "fall")]
+    return made
+
+
+def einvp(tables=None, capacitance=None):
+    states = []
+    for index, levels in enumerate(itertools.product((False, True), repeat=2)):
+        currents = {"VPWR": 2e-12 * (index + 1), "VPB": 1e-13, "VGND": -2e-12 * (index + 1), "VNB": -1e-13}
+        currents.update({pin: 1e-17 if level else -1e-17 for pin, level in zip(("A", "TE"), levels)})
+        states.append(StateData("&".join(pin if level else "!" + pin for pin, level in zip(("A", "TE"), levels)),
+                                currents))
+    cell = CellData("sky130_fd_sc_hd__einvp_1", 6.256, ["A", "TE"], ["Z"], {"Z": "(!A)"}, {"Z": "(!TE)"}, states)
+    cell.grid = grid()
+    cell.timing = timing.CornerTiming(1.8, 25.0, three_state_tables() if tables is None else tables,
+                                      EINVP_CAPACITANCE if capacitance is None else capacitance)
+    return cell
+
+
+def test_three_state_tables_round_trip(tmp_path):
+    cell = einvp()
+    path, library = write(tmp_path, [cell])
+    templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert list(templates) == ["grid_einvp_1", "grid_einvp_1_disable"]
+    disable = templates["grid_einvp_1_disable"]
+    assert [attribute.name for attribute in disable.attributes] == ["variable_1", "index_1"]
+    assert text(disable["variable_1"]) == "input_net_transition"
+    assert [text(item) for item in disable["index_1"]] == ["0.01, 0.1, 1"]
+
+    output = library.get_group("cell", cell.name).get_group("pin", "Z")
+    groups = output.get_groups("timing")
+    written = [tuple(text(group[name]) for name in ("related_pin", "timing_sense", "timing_type")) for group in groups]
+    assert written == [
+        ("A", "negative_unate", "combinational"),
+        ("TE", "positive_unate", "three_state_enable"),
+        ("TE", "negative_unate", "three_state_disable")]
+    for name, expected in ENABLE.items():
+        (tabled,) = groups[1].get_groups(name)
+        assert [text(item) for item in tabled.args] == ["grid_einvp_1"]
+        assert_table(tabled["values"], expected, NS)
+
+    # one row over the slews, and a scalar zero transition
+    assert [group.group_name for group in groups[2].groups] == ["cell_rise", "rise_transition", "cell_fall",
+                                                               "fall_transition"]
+    for edge in ("rise", "fall"):
+        tabled = groups[2].get_group(f"cell_{edge}")
+        assert [text(item) for item in tabled.args] == ["grid_einvp_1_disable"]
+        assert_table(tabled["values"], [[row[0] for row in DISABLE[edge]]], NS)
+        transition = groups[2].get_group(f"{edge}_transition")
+        assert [text(item) for item in transition.args] == ["scalar"]
+        assert [text(item) for item in transition["values"]] == ["0"]
+
+    assert text(output["three_state"]) == "(!TE)"
+    assert (output["capacitance"], output["rise_capacitance"], output["fall_capacitance"]) == pytest.approx(
+        (0.00195, 0.0019, 0.002), rel=1e-9, abs=0)
+    assert checks.readback(path, [cell], CORNER.vdd).failures == []
+
+
+def test_no_disable_table_writes_no_disable_template(tmp_path):
+    tables = [table for table in three_state_tables() if table.kind != "three_state_disable"]
+    _, library = write(tmp_path, [einvp(tables)])
+    assert [text(group.args[0]) for group in library.get_groups("lu_table_template")] == ["grid_einvp_1"]
+    groups = library.get_group("cell", "sky130_fd_sc_hd__einvp_1").get_group("pin", "Z").get_groups("timing")
+    assert [text(group["timing_type"]) for group in groups] == ["combinational", "three_state_enable"]
+
+
+def test_three_state_output_capacitance_without_tables(tmp_path):
+    # a proof corner holds capacitances alone
+    _, library = write(tmp_path, [einvp(tables=[])])
+    assert library.get_groups("lu_table_template") == []
+    output = library.get_group("cell", "sky130_fd_sc_hd__einvp_1").get_group("pin", "Z")
+    assert output["capacitance"] == pytest.approx(0.00195, rel=1e-9, abs=0) and output.groups == []
+
+    equal = dict(EINVP_CAPACITANCE, Z={"rise": 1.9e-15, "fall": 1.9e-15})
+    _, library = write(tmp_path, [einvp(capacitance=equal)])
+    output = library.get_group("cell", "sky130_fd_sc_hd__einvp_1").get_group("pin", "Z")
+    assert output["capacitance"] == pytest.approx(0.0019, rel=1e-9, abs=0)
+    assert not output.get_attributes("rise_capacitance") and not output.get_attributes("fall_capacitance")
+
+
+@pytest.mark.parametrize("capacitance", [{"rise": 1.9e-15}, {"fall": 2.0e-15}, None])
+def test_three_state_output_without_capacitance_raises(tmp_path, capacitance):
+    edges = {pin: value for pin, value in EINVP_CAPACITANCE.items() if pin != "Z"}
+    if capacitance is not None:
+        edges["Z"] = capacitance
+    with pytest.raises(liberty.LibertyError, match="sky130_fd_sc_hd__einvp_1 pin Z has no capacitance"):
+        write(tmp_path, [einvp(capacitance=edges)])
+
+
+@pytest.mark.parametrize("delay", [
+    [[12e-12], [13e-12]],
+    [[12e-12], [13e-12], [15e-12], [16e-12]],
+    [[12e-12, 12e-12], [13e-12, 13e-12], [15e-12, 15e-12]],
+    [[12e-12], [], [15e-12]],
+])
+def test_disable_table_of_another_shape_raises(tmp_path, delay):
+    with pytest.raises(liberty.LibertyError, match="TE to Z disable rise needs one delay per slew"):
+        write(tmp_path, [einvp(three_state_tables(dict(DISABLE, rise=delay)))])
+    assert not (tmp_path / "timed.lib").exists()
+
+
+def test_table_of_unknown_kind_raises(tmp_path):
+    tables = three_state_tables()
+    tables[2] = dataclasses.replace(tables[2], kind="three_state")
+    with pytest.raises(liberty.LibertyError, match="kind 'three_state'"):
+        write(tmp_path, [einvp(tables)])
+
+
+# disable tables read back for the own disable checks
+
+def test_written_disable_tables_read_back_in_seconds(tmp_path):
+    path, _ = write(tmp_path, [einvp()])
+    found = checks.written_disable(path, "sky130_fd_sc_hd__einvp_1")
+    assert sorted(found) == ["fall", "rise"]
+    for edge in ("rise", "fall"):
+        slews, delays = found[edge]
+        assert slews == pytest.approx(grid().slews, rel=1e-7, abs=0)
+        assert delays == pytest.approx([row[0] for row in DISABLE[edge]], rel=1e-7, abs=0)
+    # rise is 0 to Z and fall 1 to Z, so the two edges stay apart
+    assert found["rise"][1] != found["fall"][1]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('timing_type : "three_state_disable"', 'timing_type : "three_state_enable"', "no three_state_disable table"),
+    ('time_unit : "1ns"', 'time_unit : "1 fortnight"', "is not understood"),
+    ('"0.012, 0.013, 0.015"', '"0.012, 0.0x3, 0.015"', "not a number"),
+    ('"0.012, 0.013, 0.015"', '"0.012, 0.013"', "2 delays for 3 slews"),
+    ('cell_rise ("grid_einvp_1_disable")', 'cell_rise ("grid_einvp_1")', "not a table over input_net_transition"),
+])
+def test_garbled_written_disable_table_fails(tmp_path, old, new, message):
+    path, _ = write(tmp_path, [einvp()])
+    text_before = path.read_text()
+    assert old in text_before
+    path.write_text(text_before.replace(old, new, 1))
+    with pytest.raises(checks.CheckError, match=message):
+        checks.written_disable(path, "sky130_fd_sc_hd__einvp_1")
+
+
+def test_written_disable_of_a_missing_cell_fails(tmp_path):
+    path, _ = write(tmp_path, [einvp()])
+    with pytest.raises(checks.CheckError, match="given 0 times"):
+        checks.written_disable(path, "sky130_fd_sc_hd__einvp_2")
+
+
+def disable_library(tmp_path, monkeypatch, measured, median):
+    """A written einvp_1 at CORNER, its disable check run against measured {(edge, slew): delay} and a kit
+    whose tables give the median error."""
+    plan = flow.Plan(build=tmp_path / "build", kits=("hd",), cells=("einvp_1",), corners=(CORNER,))
+    cells = flow.read_cells(plan)
+    path, _ = write(tmp_path, [einvp()])
+    outcome = flow.Outcome()
+    outcome.libraries.append(("hd", CORNER, path, [einvp()]))
+    monkeypatch.setattr(flow.threestate, "run_disable", lambda run, folder: dict(measured))
+    slews = grid().slews
+    # the error is taken against the kit, so a kit value of d / (1 - median) gives that median
+    shipped = {edge: (slews, [1e-15], [[row[0] / (1 - median)] for row in DISABLE[edge]]) for edge in DISABLE}
+    monkeypatch.setattr(flow.kit, "shipped_disable", lambda kit_name, corner, cell: shipped)
+    (plan.build / "runs").mkdir(parents=True)
+    return plan, cells, outcome
+
+
+def test_disable_table_that_misses_the_separate_run_is_left_out(tmp_path, monkeypatch):
+    # 13 ps against 10 ps misses by 3 ps; the fall edge meets its run exactly
+    measured = {("rise", 1e-10): 10e-12, ("fall", 1e-10): 96e-12}
+    plan, cells, outcome = disable_library(tmp_path, monkeypatch, measured, 0.0)
+    assert flow.disable_checks(plan, cells, {("hd", "einvp_1"): Path("einvp_1.sp")}, outcome)
+    (reason,) = outcome.disable_missed.values()
+    assert list(outcome.disable_missed) == [("hd", "einvp_1", CORNER.name)]
+    assert "the separate run by 3.00 ps at rise 100 ps (13.00 ps written, 10.00 ps run" in reason
+    assert outcome.failures == []
+
+
+def test_disable_table_that_meets_both_checks_stays(tmp_path, monkeypatch):
+    measured = {("rise", 1e-10): 13.5e-12, ("fall", 1e-10): 96e-12}
+    plan, cells, outcome = disable_library(tmp_path, monkeypatch, measured, 0.0)
+    assert not flow.disable_checks(plan, cells, {("hd", "einvp_1"): Path("einvp_1.sp")}, outcome)
+    assert outcome.disable_missed == {}
+    assert [row[:4] for row in outcome.disable_rows] == [("hd", CORNER.name, "einvp_1", "fall"),
+                                                          ("hd", CORNER.name, "einvp_1", "rise"),
+                                                          ("hd", CORNER.name, "einvp_1", "kit")]
+
+
+@pytest.mark.parametrize("median, missed", [(0.249, False), (0.251, True)])
+def test_disable_table_against_the_kit_median(tmp_path, monkeypatch, median, missed):
+    measured = {("rise", 1e-10): 13e-12, ("fall", 1e-10): 96e-12}
+    plan, cells, outcome = disable_library(tmp_path, monkeypatch, measured, median)
+    assert CORNER.name == kit.REFERENCE_CORNER
+    assert flow.disable_checks(plan, cells, {("hd", "einvp_1"): Path("einvp_1.sp")}, outcome) is missed
+    if missed:
+        assert "the kit's tables by a median of" in outcome.disable_missed["hd", "einvp_1", CORNER.name]
+
+
+def test_disable_run_that_fails_fails_the_run(tmp_path, monkeypatch):
+    plan, cells, outcome = disable_library(tmp_path, monkeypatch, {}, 0.0)
+    assert not flow.disable_checks(plan, cells, {("hd", "einvp_1"): Path("einvp_1.sp")}, outcome)
+    assert outcome.failures == ["disable check hd tt_025C_1v80 einvp_1: no disable transient to compare"]
+
+
+def test_cell_whose_disable_table_missed_is_left_out_and_listed(unmapped):
+    plan, cells, outcome, path, partial = unmapped
+    outcome.disable_missed["hd", "nor2_1", CORNER.name] = "the separate run by 3.00 ps"
+    plan.left_out = frozenset({("hd", "nor2_1", CORNER.name)})
+    flow.write_libraries(plan, cells, outcome, PROVENANCE)
+    assert outcome.failures == []
+    assert outcome.listed == [f"hd {CORNER.name} nor2_1: left out and listed, its three_state_disable table "
+                              f"misses the separate run by 3.00 ps"]
+    assert cell_names(path) == ["sky130_fd_sc_hd__inv_1"]
+
+    # unlisted, the same miss fails the run
+    plan.left_out = frozenset()
+    outcome.listed, outcome.libraries = [], []
+    flow.write_libraries(plan, cells, outcome, PROVENANCE)
+    assert outcome.failures == [f"hd {CORNER.name} nor2_1: left out, its three_state_disable table misses the "
+                                f"separate run by 3.00 ps"]
+
+
+def test_libraries_written_again_report_each_left_out_cell_once(unmapped, monkeypatch):
+    plan, cells, outcome, path, partial = unmapped
+    plan.left_out = frozenset({("hd", "nor2_1", CORNER.name), ("hd", "inv_1", "tt_100C_1v80")})
+    del outcome.timing["hd", "inv_1", "tt"]
+
+    def missed(plan, cells, paths, outcome):
+        outcome.failures.append("disable check: a failure of its own")
+        outcome.disable_missed["hd", "nor2_1", CORNER.name] = "the separate run by 3.00 ps"
+        return True
+
+    monkeypatch.setattr(flow, "disable_checks", missed)
+    flow.write_checked(plan, cells, {}, outcome, PROVENANCE)
+    # inv_1 is left out unlisted in both writings and named once; nor2_1 is listed after the second
+    assert outcome.failures == ["disable check: a failure of its own",
+                                f"hd {CORNER.name} inv_1: left out, its session gave no tables"]
+    assert outcome.listed == [f"hd {CORNER.name} nor2_1: left out and listed, its three_state_disable table "
+                              f"misses the separate run by 3.00 ps"]
+    assert len(outcome.libraries) == 1
+
+
+def test_separate_run_miss_stands_when_the_kit_table_cannot_be_read(tmp_path, monkeypatch):
+    measured = {("rise", 1e-10): 10e-12, ("fall", 1e-10): 96e-12}
+    plan, cells, outcome = disable_library(tmp_path, monkeypatch, measured, 0.0)
+
+    def unread(kit_name, corner, cell):
+        raise kit.KitError("no cell sky130_fd_sc_hd__einvp_1")
+
+    monkeypatch.setattr(flow.kit, "shipped_disable", unread)
+    assert flow.disable_checks(plan, cells, {("hd", "einvp_1"): Path("einvp_1.sp")}, outcome)
+    assert "the separate run by 3.00 ps" in outcome.disable_missed["hd", "einvp_1", CORNER.name]
+    assert outcome.failures == ["kit disable tables hd tt_025C_1v80 einvp_1: no cell sky130_fd_sc_hd__einvp_1"]

@@ -54,7 +54,7 @@ def tables(cell_timing):
 
 
 def run_deck(name, folder, kit_name, netlist_path, short=SHORT, **parameters):
-    """The name = value lines that one hand-written deck prints under ngspice -b."""
+    """The name = value lines that one deck written for the test prints under ngspice -b."""
     deck = (CASES / name).read_text()
     fields = {"MODELS": str(kit.model_lib()), "NETLIST": str(netlist_path), "CELL": kit.full_name(kit_name, short)}
     fields.update({key.upper(): repr(float(value)) for key, value in parameters.items()})
@@ -82,7 +82,7 @@ def edges(folder, kit_name):
 
 def test_hd_inv_1_delay_and_transition_against_a_second_deck(tmp_path):
     """hd inv_1 Y fall (A rising) and Y rise (A falling) delay and transition at grid point (3, 3) against a
-    hand-written deck, within 2% or 1 ps; the two edges differ by far more than that, so a swapped edge
+    deck written for the test, within 2% or 1 ps; the two edges differ by far more than that, so a swapped edge
     or a factor of 2 fails."""
     found, got = edges(tmp_path / "edges", "hd")
     fall, rise = found["fall"], found["rise"]
@@ -166,7 +166,7 @@ def test_hd_mux2i_1_select_capacitance_is_the_largest_side_state(tmp_path):
 
 
 def test_hd_buf_1_transition_under_the_slowest_input(tmp_path):
-    """hd buf_1 X fall and X rise at the slowest index slew and the lightest load against a hand-written deck
+    """hd buf_1 X fall and X rise at the slowest index slew and the lightest load against a deck written for the test
     stepped at 0.1 ps, within 2% or 1 ps. The output edge stays near 30 ps under a ramp of over 2 ns, so a
     step sized from the ramp rather than from the output edge reads the transition several percent high."""
     netlist_path, cell_timing = session_timing("hd", "buf_1")

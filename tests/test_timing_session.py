@@ -10,10 +10,15 @@ from types import SimpleNamespace
 import pytest
 
 from ogleak import cli, flow, kit, logic, measure, spice, timing
+from ogleak.netlist import Device
 
 CASES = Path(__file__).parent / "cases" / "spice"
 INVERTER = SimpleNamespace(name="test_inv", ports=("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
-                           inputs=("A",), outputs=("Y",), devices=())
+                           inputs=("A",), outputs=("Y",),
+                           devices=(Device("XN", "Y", "A", "VGND", "VNB", "sky130_fd_pr__nfet_01v8", 0.65, 0.15, 1,
+                                           None, None, None, 1),
+                                    Device("XP", "Y", "A", "VPWR", "VPB", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 1,
+                                           None, None, None, 2)))
 TIMED = ((1.8, 25.0),)
 
 

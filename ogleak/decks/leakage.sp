@@ -15,8 +15,7 @@ option vntol=1e-2
 foreach vdd @SUPPLIES@
   let halfvdd = $vdd / 2
   set half = $&halfvdd
-  alter vvpwr dc=$vdd
-  alter vvpb dc=$vdd
+@SUPPLY@
   foreach celsius @TEMPERATURES@
     option temp=$celsius
 @STATES@

@@ -2,9 +2,11 @@
 
 ogleak characterises the static leakage of sky130 standard cells with ngspice and writes
 state-dependent Liberty for corners that the kits do not ship, with the pin capacitances and NLDM
-delay and transition tables that make each library usable for timing. Every figure comes from
-ngspice runs of the kit's own netlists, with the drain and source junctions of the kit layout, on
-the kit's combined device models.
+delay and transition tables that make each library usable for timing. It covers ten cells of the
+hd and hdll kits, among them the three-state einvp_1 with its enable and disable arcs and the
+leakage of its output held by another driver. Every figure comes from ngspice runs of the kit's
+own netlists, with the drain and source junctions of the kit layout, on the kit's combined device
+models.
 
 The kits' own shipped leakage is the reference. At every shipped corner that holds leakage values,
 a cell whose written leakage misses the shipped values by a median of more than 50% over its
