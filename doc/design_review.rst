@@ -996,12 +996,14 @@ libraries, and read the rest. It did not run make, ``ogleak run`` or signoff.
        28.98 ps. The wrong-rail check read Z at time 0, while the preset still held it.
      - high
      - The definition stays: a bus held at the other rail leaves every node at its DC level,
-       which is also the slowest start. The item stands on the pending list as a fault of signoff,
-       with a second simulation from a held bus in its place. Z is now read for the wrong-rail
-       check when the preset has let go.
+       which is also the slowest start. The item, and the six of the same cause in the signoff
+       runs of ``make libs`` (hdll tt_025C_1v80 twice, ss_125C_1v60 twice and tt_150C_1v80, hd
+       ss_125C_1v60), stand on the pending list as faults of signoff, with a second simulation
+       from a held bus in their place.
+       Z is now read for the wrong-rail check when the preset has let go.
      - ``tests/test_enable_second.py``,
        ``tests/test_three_state_timing.py::test_enable_that_starts_at_the_wrong_rail_fails_in_ngspice``;
-       pending row of ``ci-hdll``
+       the pending rows and report Release 1 three-state cell
    * - V2
      - The kit disable check takes the median over both edges. The 0 to Z edge alone misses the
        kit by a median of 41.6% (hd) and 27.3% (hdll), against 21.8% and 14.9% for both: its delay

@@ -238,8 +238,9 @@ Kirchhoff check (which takes in the current of Z) and the settling sample. While
 is measured, the other waits with TE high and A high and its Z driven low, so that none of its
 nodes floats. On the hold instance that agrees with Z held at 0 V, and no current flows between
 the driver and the source. With Z at VDD the NMOS stack draws I(Z) from the holding source and
-dissipates VDD times I(Z) in the cell, which no pg pin delivers (section Liberty). At tt 1.80 V
-125 C in state A&!TE of hd einvp_1 that is 62.6 pW against 21.6 pW from VPWR and VPB.
+dissipates VDD times I(Z) in the cell, which no pg pin delivers (section Liberty). At tt_125C_1v80
+in state A&!TE of hd einvp_1 that is 62.6 pW of a written group of 97.7 pW (``make libs`` run
+``ogleak 0.1.0 run 2026-12-20T14:09:28Z``, report Release 1 three-state cell).
 
 A session that fails a check leaves its cell out of the libraries and fails the run. Passing
 sessions are cached in ``build/cache`` under the hash of the deck with its includes expanded,
@@ -353,8 +354,9 @@ sets ``release`` back to zero after its measurements and prints Z at the moment 
 let go, and an enable whose Z lies more than 10% of the supply from its rail then fails. Because Z
 is held before the transient starts, every internal node of the cell starts at its DC level for a
 bus held at that rail. This is the slowest start: signoff's own enable bench pulls Z to the rail
-for 1.5 ns from a start with Z floating, which leaves the node between the two NMOS of hdll
-einvp_1 lower and its enable faster (pending row of ``ci-hdll``).
+for 1.5 ns from a start with Z floating, which leaves the node between the two NMOS of einvp_1
+lower and its enable of Z falling faster. Six such items of ``make libs`` and one of the CI sample
+stand on ``signoff/pending`` as faults of signoff (report Release 1 three-state cell).
 
 A disabled output never crosses 50% into a capacitive load, and a resistive pull strong enough to
 move it overpowers this driver (a 10 kOhm pull to ground holds a driven-high hd einvp_1 output at
@@ -464,8 +466,10 @@ VPWR and VPB power plus VDD times I(Z), with I(Z) positive into the cell. The lo
 never added, because it flows at 0 V. Its ``leakage_current`` is written twice, once per hold,
 with the held level of Z in ``when`` (``A&!TE&!Z`` and ``A&!TE&Z``), each with the pg currents of
 that hold and the ``gate_leakage`` of every input. ``cell_leakage_power`` takes the held state's
-group plus VDD times the currents of its inputs at 1, taken as the mean of the two holds. OpenSTA
-3.1.0 and Yosys 0.69 read a library with such groups without a warning.
+group plus VDD times the currents of its inputs at 1, taken as the mean of the two holds. signoff's
+liberty items, which require OpenSTA to read each library without a warning and Yosys to read it,
+pass on every library of ``make libs`` run ``ogleak 0.1.0 run 2026-12-20T14:09:28Z`` with such
+groups.
 
 No library holds ``internal_power``, so ``report_power`` shows zero internal power. Internal
 power is not characterised until release 3.
@@ -592,7 +596,8 @@ difference beyond the eight significant digits that the writer prints is a fault
 The separate disable run has a deck of its own: Z is held at VDD/2 by a source, TE falls over the
 ramp of the header thresholds, and ``wrdata`` writes the TE voltage and the current of Z. The
 crossing is found in Python, linear between time points, so the session's ``meas`` is not
-repeated. A cell whose disable table misses either disable check is left out of that library,
+repeated. Its decks run in a folder of their own under ``runs`` (``build/runs/disable-*``), which
+is kept when a run fails or misses. A cell whose disable table misses either disable check is left out of that library,
 the library is written again, and the run passes only when ``signoff/pending`` lists the cell's
 ``present`` row there with the measured error.
 

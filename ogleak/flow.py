@@ -563,7 +563,8 @@ def disable_checks(plan, cells, paths, outcome):
 
     Returns whether a cell missed, so that its libraries are written again without it."""
     thresholds = {kit_name: timing.Thresholds.from_header(kit.read_header(kit_name)) for kit_name in plan.kits}
-    missed = False
+    missed = kept = False
+    (plan.build / "runs").mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="disable-", dir=plan.build / "runs"))
     for number, (kit_name, corner, path, data) in enumerate(outcome.libraries):
         for item in data:
@@ -581,6 +582,7 @@ def disable_checks(plan, cells, paths, outcome):
             except (checks.CheckError, threestate.DisableError, spice.SpiceError) as error:
                 outcome.failures.append(f"disable check {name}: {error}")
                 say(f"disable check {name}: FAIL, {error}")
+                kept = True
                 continue
             for edge, slew, table, actual, share in result.rows:
                 outcome.disable_rows.append((kit_name, corner.name, short, edge, slew, table, actual, share))
@@ -613,8 +615,13 @@ def disable_checks(plan, cells, paths, outcome):
                                       f"(bound {checks.percent(checks.KIT_DISABLE_BOUND)})")
             if errors:
                 outcome.disable_missed[kit_name, short, corner.name] = "; ".join(errors)
-                missed = True
-    shutil.rmtree(folder, ignore_errors=True)
+                missed = kept = True
+
+    # the decks of a failure or a miss stay for reading, the rest go
+    if kept and any(folder.iterdir()):
+        say(f"disable check decks and ngspice output kept in {folder}")
+    else:
+        shutil.rmtree(folder, ignore_errors=True)
     return missed
 
 

@@ -654,3 +654,26 @@ def test_separate_run_miss_stands_when_the_kit_table_cannot_be_read(tmp_path, mo
     assert flow.disable_checks(plan, cells, {("hd", "einvp_1"): Path("einvp_1.sp")}, outcome)
     assert "the separate run by 3.00 ps" in outcome.disable_missed["hd", "einvp_1", CORNER.name]
     assert outcome.failures == ["kit disable tables hd tt_025C_1v80 einvp_1: no cell sky130_fd_sc_hd__einvp_1"]
+
+
+def test_decks_of_a_disable_miss_stay_for_reading(tmp_path, monkeypatch):
+    measured = {("rise", 1e-10): 10e-12, ("fall", 1e-10): 96e-12}
+    plan, cells, outcome = disable_library(tmp_path, monkeypatch, measured, 0.0)
+    real = flow.threestate.run_disable
+
+    def writes(run, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "deck.sp").write_text("* disable deck\n")
+        return real(run, folder)
+
+    monkeypatch.setattr(flow.threestate, "run_disable", writes)
+    assert flow.disable_checks(plan, cells, {("hd", "einvp_1"): Path("einvp_1.sp")}, outcome)
+    assert [path.name for path in (plan.build / "runs").glob("disable-*/r0/deck.sp")] == ["deck.sp"]
+
+    # a pass leaves nothing behind
+    plan, cells, outcome = disable_library(tmp_path / "again", monkeypatch, {("rise", 1e-10): 13e-12,
+                                                                             ("fall", 1e-10): 96e-12}, 0.0)
+    real = flow.threestate.run_disable
+    monkeypatch.setattr(flow.threestate, "run_disable", writes)
+    assert not flow.disable_checks(plan, cells, {("hd", "einvp_1"): Path("einvp_1.sp")}, outcome)
+    assert list((plan.build / "runs").glob("disable-*")) == []

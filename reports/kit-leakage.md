@@ -19,6 +19,40 @@ written `leakage_power` against the shipped value of the same `when`. A corner's
 median over its cells, written or left out. A cell above 50% is written at that corner without
 leakage and stands on `signoff/pending` with its medians.
 
+## The ten cells with einvp_1
+
+The sections after this one cover nine cells and come from the runs named above. The three-state
+cell einvp_1 joined in `ogleak 0.1.0 run 2026-12-20T14:09:28Z` (`make libs`, six workers, 75
+sessions) and in the CI sample that started in the same second (two workers), whose figures
+follow. The nine cells' medians did not move. The gate passed on both runs. einvp_1 misses the kit
+at every proof corner, so its leakage is left out there (asterisk). Only 23 of the 160 hd cell
+corners and none of the 20 hdll cell corners keep their leakage.
+
+| kit | proof corner | einvp_1 | all ten cells | cells left out | CI sample | CI cells left out |
+|---|---|---|---|---|---|---|
+| hd | ff_100C_1v65 | 83.8%* | 80.8% | 9 of 10 | 88.2% | 5 of 5 |
+| hd | ff_100C_1v95 | 84.1%* | 81.1% | 9 of 10 | 88.5% | 5 of 5 |
+| hd | ff_n40C_1v56 | 271.1%* | 73.4% | 6 of 10 | 89.6% | 5 of 5 |
+| hd | ff_n40C_1v65 | 473.0%* | 75.0% | 6 of 10 | 90.5% | 5 of 5 |
+| hd | ff_n40C_1v76 | 875.9%* | 76.6% | 6 of 10 | 90.7% | 5 of 5 |
+| hd | ff_n40C_1v95 | 2190.5%* | 78.6% | 10 of 10 | 89.0% | 5 of 5 |
+| hd | ss_100C_1v40 | 99.3%* | 99.3% | 10 of 10 | 99.3% | 5 of 5 |
+| hd | ss_100C_1v60 | 99.4%* | 99.4% | 10 of 10 | 99.4% | 5 of 5 |
+| hd | ss_n40C_1v28 | 86.4%* | 71.9% | 9 of 10 | 86.4% | 4 of 5 |
+| hd | ss_n40C_1v35 | 100.9%* | 67.6% | 8 of 10 | 93.8% | 4 of 5 |
+| hd | ss_n40C_1v40 | 109.4%* | 79.1% | 9 of 10 | 93.8% | 5 of 5 |
+| hd | ss_n40C_1v44 | 114.7%* | 78.1% | 9 of 10 | 93.6% | 5 of 5 |
+| hd | ss_n40C_1v60 | 204.5%* | 77.1% | 9 of 10 | 93.7% | 5 of 5 |
+| hd | ss_n40C_1v76 | 501.6%* | 75.3% | 9 of 10 | 94.1% | 5 of 5 |
+| hd | tt_025C_1v80 | 154.1%* | 77.8% | 10 of 10 | 75.1% | 5 of 5 |
+| hd | tt_100C_1v80 | 79.5%* | 74.5% | 8 of 10 | 52.5% | 3 of 5 |
+| hdll | ff_100C_1v95 | 94.8%* | 95.3% | 10 of 10 | 96.0% | 5 of 5 |
+| hdll | tt_025C_1v80 | 223.9%* | 79.7% | 10 of 10 | 79.0% | 5 of 5 |
+
+The report of that run (`build/reports/kit-leakage.md`) lists for each kit every cell of the ten
+with its twin, the cell of the same name in the other kit's CDL. Every twin is present on this
+machine.
+
 ## Release-1 figure
 
 The gate passed on both runs of 2026-12-20T10:48:38Z and 10:47:58Z: every library written at a proof corner holds leakage only for
