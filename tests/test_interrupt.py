@@ -26,9 +26,12 @@ def test_ctrl_c_ends_a_run_with_one_line_and_code_130(tmp_path):
     out = tmp_path / "out"
     words = [sys.executable, "-m", "ogleak", "lib", "--kit", "hdll", "--process", "tt", "--vdd", "1.8", "--temp", "30",
              "--workers", "1", "--out", str(out)]
+    # a shell starts its background jobs with SIGINT ignored, and Python keeps an ignored SIGINT, so
+    # the run is given the default of a terminal whatever started the tests
     with open(tmp_path / "stdout", "w") as stdout, open(tmp_path / "stderr", "w") as stderr:
         run = subprocess.Popen(words, cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), stdout=stdout,
-                               stderr=stderr, start_new_session=True)
+                               stderr=stderr, start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         # a deck in the worker's run folder means that ngspice has started
         deadline = time.monotonic() + 120
