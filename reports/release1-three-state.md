@@ -25,7 +25,8 @@ and `three_state` agree) and the logic items pass in every configuration. Every 
 enable of Z falling with A high, and each stands on `signoff/pending` as a fault of signoff.
 signoff starts an enable from a DC point with Z floating and pulls Z to the rail for 1.5 ns, so
 the node between the two NMOS of the stack has not reached the level that a bus held at the rail
-leaves it at. Started from the held bus, signoff's own deck of each item gives the table's value:
+leaves it at. Started from the held bus, signoff's own deck of each item comes within 1.6% of the
+table's value, and a delay at a grid point gives it exactly:
 
 | item | table | signoff | signoff's deck from a held bus | that node, signoff's start and held |
 |---|---|---|---|---|
