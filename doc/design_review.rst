@@ -13,9 +13,9 @@ found T8 on the full run that followed. The repairs after the timing tables and 
 corners (Q1 to Q8) changed the session deck and the settling rule, and one more fresh reviewer
 reviewed them with short ngspice runs (I1 to I9). The three-state cell einvp_1 added a second
 instance to its session deck, a preset for enable transients and a disable delay taken from the
-driver's current, and one more fresh reviewer reviewed it with short ngspice runs (V1 to V6). A
-part that is not built yet carries its row on ``signoff/pending``, and that row states the rule the
-part must follow.
+driver's current, and one more fresh reviewer reviewed it with short ngspice runs (V1 to V6).
+An OpenSTA path run against ngspice found V7. A part that is not built yet carries its row on
+``signoff/pending``, and that row states the rule the part must follow.
 
 First review and probes
 -----------------------
@@ -1048,3 +1048,9 @@ libraries, and read the rest. It did not run make, ``ogleak run`` or signoff.
      - The second writing replaces what the first reported, and the separate run's miss is kept.
      - ``tests/test_timing_liberty.py::test_libraries_written_again_report_each_left_out_cell_once``,
        ``test_separate_run_miss_stands_when_the_kit_table_cannot_be_read``
+   * - V7
+     - OpenSTA adds the Z capacitance to the load of the driving einvp_1, whose tables already
+       hold it, so paths through an enabled einvp_1 are timed late.
+     - medium
+     - Not fixed yet. The miss stands on the pending list.
+     - pending ``ogleak:timed-paths:all``

@@ -343,7 +343,9 @@ own:
    * - Z capacitance
      - ``hold.sp``
      - charge that ``vhold_z`` delivers over a 100 ps ramp of Z with TE low, divided by the supply,
-       per edge, the larger over both levels of A
+       per edge, the larger over both levels of A. OpenSTA also adds it to the load of the einvp_1
+       that drives Z, whose tables already include that capacitance, so a path through an enabled
+       einvp_1 is timed late and fails the 10% bound on whole paths.
 
 An enable starts from a disabled output that the last driver left at the other rail. A B source
 between Z and a preset source (``bpreset``, conductance 1 S times the voltage of ``release``)
